@@ -8,7 +8,13 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists clean
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= $(shell nproc)
+
+.PHONY: all netlists clean clean-netlists venv test pytest signoff macro
 
 all: netlists
 
@@ -25,3 +31,26 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEM_RC) | $(XSCHEM_HOME)/.xschem
 
 clean:
 	rm -rf build
+
+clean-netlists:
+	rm -rf build/netlist
+
+# Python packages that the model and the measurement code import
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# measurement code tests, then the whole sign-off of every configuration
+test: pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists venv
+	for config in $(CONFIGS); do \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config -j $(JOBS) || exit 1; \
+	done

@@ -1,0 +1,78 @@
+bias start-up from PD_N release and from a slow supply ramp
+
+.param t162={10u*min(1.62, vdd)/vdd}
+vmark t162 0 {t162}
+
+* release case: supply up in 1 us, PD_N rises at 5 us
+vdda vdda 0 pwl(0 0 1u {vdd})
+vpdn pdns 0 pwl(0 0 5u 0 5.002u {vdd})
+rpdn pdns pd_n 1k
+vclka clksa 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+rclka clksa clka 1k
+xctla vdda 0 pd_n cka pda pdba hxa hxba hvya hvyba pdctl
+xclka vdda 0 clka pda cka clkbuf
+xbiasa vdda 0 pda pdba vbna vbpa bias
+
+* ramp case: 10 us ramp from 0, PD_N tied to the supply
+vddr vddr 0 pwl(0 0 10u {vdd})
+rpdnr vddr pd_nr 1k
+vclkr clksr 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+rclkr clksr clkr 1k
+xctlr vddr 0 pd_nr ckr pdr pdbr hxr hxbr hvyr hvybr pdctl
+xclkr vddr 0 clkr pdr ckr clkbuf
+xbiasr vddr 0 pdr pdbr vbnr vbpr bias
+
+* loads on each copy: a tail of two units into a diode PMOS, gates of 16 units,
+* a PMOS unit into a diode unit, gates of four PMOS units, and the mirrored unit
+xta1 ta vbna 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xta2 ta vbna 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtpa ta ta vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgna 0 vbna 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xspa sna vbpa vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsna sna sna 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgpa vdda vbpa vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+vma vdda dma 0
+xma dma vbna 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+xtr1 tr vbnr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtr2 tr vbnr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtpr tr tr vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgnr 0 vbnr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xspr snr vbpr vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnr snr snr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xgpr vddr vbpr vddr vddr sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+vmr vddr dmr 0
+xmr dmr vbnr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+.control
+set num_threads=1
+save v(t162) v(vddr) v(pdns) i(vma) i(vmr)
+tran 1n 13u 0 2n
+
+* release case, from the PD_N edge
+let ia = i(vma)
+let last = length(ia) - 1
+let ifa = ia[last]
+let bada = abs(ia - ifa) gt 0.1*abs(ifa)
+let t_release_ns = (vecmax(time*bada) - 5.001u)*1e9
+
+* ramp case, from VDDA reaching 1.62 V or its final value
+let ir = i(vmr)
+let ifr = ir[last]
+let badr = abs(ir - ifr) gt 0.1*abs(ifr)
+let t_ramp_ns = (vecmax(time*badr) - v(t162)[0])*1e9
+if t_ramp_ns lt 0
+  let t_ramp_ns = 0
+end
+
+let t_start_ns = t_release_ns
+if t_ramp_ns gt t_release_ns
+  let t_start_ns = t_ramp_ns
+end
+let i_final_ua = ifa*1e6
+echo "t_release_ns = $&t_release_ns"
+echo "t_ramp_ns = $&t_ramp_ns"
+echo "t_start_ns = $&t_start_ns"
+echo "i_final_ua = $&i_final_ua"
+.endc
+.end

@@ -1,0 +1,34 @@
+HESCRO bits: whole macro, 64 samples at 2 MHz
+
+.include ../spice/core.spice
+.include ../spice/nrcore.spice
+.include ../spice/gyrator.spice
+.include ../spice/hescro.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* PD_N released at 100 ns; CLK at 2 MHz, both through 1 kOhm with 2 ns edges
+vpdn pdn_src 0 pwl(0 0 100n 0 102n {vdd})
+rpdn pdn_src pd_n 1k
+vclk clk_src 0 pulse(0 {vddd} 250n 2n 2n 248n 500n)
+rclk clk_src clk 1k
+
+* macro and its load
+xdut vdda vddd 0 clk pd_n raw health_fail valid hescro
+craw raw 0 20f
+cvalid valid 0 5f
+chf health_fail 0 5f
+
+.control
+set num_threads=1
+save v(xdut.x) v(xdut.mid) v(raw) v(clk) i(vdda)
+tran 1n 34.6u
+meas tran idd_avg avg i(vdda) from=2.25u to=34.25u
+let idd_active_ma = -idd_avg * 1e3
+echo "idd_active_ma = $&idd_active_ma"
+linearize v(xdut.x) v(xdut.mid) v(raw) v(clk)
+wrdata bits.txt v(xdut.x) v(xdut.mid) v(raw) v(clk)
+.endc
+.end

@@ -1,0 +1,50 @@
+"""Figures of the bits bench"""
+
+import os
+import sys
+
+import numpy as np
+
+from model import measure, waveform
+
+SAMPLES = 64
+PERIOD = 0.5e-6
+FIRST_AFTER = 2e-6
+
+
+def figures(columns, vdda, vddd):
+    """ones_fraction, scroll_changes, dwell_cv and the outer swing of one run."""
+    time, x, mid, raw, clock = (columns[name] for name in ("time", "x", "mid", "raw", "clk"))
+    edges = waveform.rising_edges(time, clock, vddd / 2)
+    edges = edges[edges >= FIRST_AFTER][:SAMPLES]
+    if len(edges) < SAMPLES:
+        raise SystemExit(f"only {len(edges)} clock edges after {FIRST_AFTER * 1e6:g} us")
+    end = edges[-1] + PERIOD
+    if end > time[-1]:
+        raise SystemExit("the run ends before the last sample is read")
+
+    # read RAW half a period after each edge, long after the decision
+    read_at = edges + PERIOD / 2
+    bits = (np.interp(read_at, time, raw) > vdda / 2).astype(int)
+
+    window = (time >= edges[0]) & (time <= end)
+    exits = measure.band_exits(time[window], x[window], mid[window], waveform.OUTER_SWING_V / 2)
+    changes = measure.scroll_changes(exits)
+    return {
+        "ones_fraction": measure.ones_fraction(bits),
+        "scroll_changes": len(changes),
+        "dwell_cv": measure.dwell_cv(changes),
+        "outer_swing_v": float(np.percentile(np.abs(x[window] - mid[window]), 99)),
+    }
+
+
+def main():
+    columns = waveform.read(waveform.run_folder() / "bits.txt", ["x", "mid", "raw", "clk"])
+    vdda = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
+    for name, value in figures(columns, vdda, vddd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+"""ngspice wrdata files"""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+# Typical outer swing: 99th percentile of |X - MID| in the bits bench at tt on the schematic,
+# 0.298 V in the run of 2026-12-24 (signoff sim bits --corner tt)
+OUTER_SWING_V = 0.30
+
+
+def run_folder():
+    """The folder of the current bench run."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read(path, names):
+    """Columns of a wrdata file as a dict: time, then one entry per name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f"{path} is garbled: {error}")
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SystemExit(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not {2 * len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise SystemExit(f"{path} holds a non-finite value")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        if not np.array_equal(data[:, 2 * index], data[:, 0]):
+            raise SystemExit(f"{path}: {name} is on another time grid; linearize before wrdata")
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal crosses threshold upwards, interpolated."""
+    above = signal > threshold
+    index = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+    t0, t1 = time[index - 1], time[index]
+    s0, s1 = signal[index - 1], signal[index]
+    return t0 + (threshold - s0) / (s1 - s0) * (t1 - t0)

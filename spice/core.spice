@@ -1,0 +1,13 @@
+* Chua core: nrcore, tank, gyrator and park switches
+
+.subckt core VDDA VSS PD PDB HX HXB HVY HVYB MID XTAP X V2 Y VBP
+xnr VDDA VSS PD PDB X V2 MID VBN VBP nrcore
+xgyr VDDA VSS PDB VBN V2 Y MID gyrator
+xpark VDDA VSS HX HXB HVY HVYB X XTAP V2 Y MID park
+
+* C1: 8.5 x 8.5 um MIM, 0.15 pF; the diode, comparator, switch and wiring bring X near 0.3 pF
+xc1 X VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1
+
+* C2: 40 x 40 um, 3.2 pF
+xc2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mf=1
+.ends core

@@ -1,0 +1,106 @@
+"""Post scripts of the bits and wakeup benches on written waveforms"""
+
+import numpy as np
+import pytest
+
+from model import bits, waveform, wakeup
+
+VDD = 1.8
+MID = 0.9
+
+
+def write(path, time, *signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def bits_signals(pattern):
+    """2 MHz clock from 0.25 us, RAW set just after each rising edge, X jumping scrolls every 0.3 us."""
+    time = np.arange(0, 34.6e-6, 1e-9)
+    phase = (time - 0.25e-6) % 0.5e-6
+    clock = np.where((time >= 0.25e-6) & (phase < 0.25e-6), VDD, 0.0)
+    edge = np.floor((time - 0.25e-6 - 5e-9) / 0.5e-6).astype(int)
+    raw = np.where(edge >= 0, np.array(pattern)[np.clip(edge, 0, len(pattern) - 1)] * VDD, 0.0)
+    x = MID + 0.3 * np.where((time // 0.3e-6) % 2 == 0, 1.0, -1.0)
+    return time, x, np.full_like(time, MID), raw, clock
+
+
+def test_bits_known_answer(tmp_path):
+    # edges after 2 us start at 2.25 us, the fifth edge; one in four of the counted bits is a one
+    pattern = [0] * 4 + [1, 0, 0, 0] * 16 + [1] * 10
+    time, x, mid, raw, clock = bits_signals(pattern)
+    write(tmp_path / "bits.txt", time, x, mid, raw, clock)
+    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk"])
+    found = bits.figures(columns, VDD, VDD)
+    assert found["ones_fraction"] == pytest.approx(0.25)
+    # X changes scroll every 0.3 us over the 32 us of samples
+    assert found["scroll_changes"] == pytest.approx(32 / 0.3, abs=2)
+    assert found["dwell_cv"] == pytest.approx(0.0, abs=0.05)
+    assert found["outer_swing_v"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_bits_inverted_raw(tmp_path):
+    pattern = [0] * 4 + [0, 1, 1, 1] * 16 + [1] * 10
+    time, x, mid, raw, clock = bits_signals(pattern)
+    write(tmp_path / "bits.txt", time, x, mid, raw, clock)
+    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk"])
+    assert bits.figures(columns, VDD, VDD)["ones_fraction"] == pytest.approx(0.75)
+
+
+def test_bits_short_run_fails(tmp_path):
+    time, x, mid, raw, clock = bits_signals([0] * 80)
+    keep = time < 20e-6
+    write(tmp_path / "bits.txt", time[keep], x[keep], mid[keep], raw[keep], clock[keep])
+    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk"])
+    with pytest.raises(SystemExit):
+        bits.figures(columns, VDD, VDD)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk"])
+
+
+@pytest.mark.parametrize("text", ["0 0.9 0 0.9\n1e-9 nan 1e-9 0.9\n", "0 0.9 0 0.9\n1e-9 0.8\n", "garbage here\n"])
+def test_garbled_file_fails(tmp_path, text):
+    (tmp_path / "w.txt").write_text(text)
+    with pytest.raises(SystemExit):
+        waveform.read(tmp_path / "w.txt", ["x", "mid"])
+
+
+def test_wrong_column_count_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    write(tmp_path / "w.txt", time, time, time)
+    with pytest.raises(SystemExit):
+        waveform.read(tmp_path / "w.txt", ["x", "mid", "raw"])
+
+
+def wake_signals(first_at, second_at):
+    """Two releases (0.26 and 2.311 us); after each, X leaves above at first_at and below at second_at."""
+    time = np.arange(0, 4.6e-6, 1e-9)
+    pd_n = np.where((time > 0.261e-6) & ((time < 2.261e-6) | (time > 2.311e-6)), VDD, 0.0)
+    mid = np.where(pd_n > 0, MID, 0.0)
+    x = mid.copy()
+    for release in (0.261e-6, 2.311e-6):
+        x[(time > release + first_at) & (time < release + first_at + 30e-9)] += 0.3
+        x[(time > release + second_at) & (time < release + second_at + 30e-9)] -= 0.3
+    return time, x, mid, pd_n
+
+
+@pytest.mark.parametrize("first, second", [(0.9e-6, 1.2e-6), (1.2e-6, 0.9e-6)])
+def test_wakeup_takes_later_side(tmp_path, first, second):
+    write(tmp_path / "wakeup.txt", *wake_signals(first, second))
+    columns = waveform.read(tmp_path / "wakeup.txt", ["x", "mid", "pd_n"])
+    found = wakeup.figures(columns, VDD)
+    assert found["t_wake_us"] == pytest.approx(1.2, abs=0.01)
+    assert found["t_wake_pulse_us"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_wakeup_one_side_fails(tmp_path):
+    time, x, mid, pd_n = wake_signals(0.9e-6, 5e-6)
+    write(tmp_path / "wakeup.txt", time, x, mid, pd_n)
+    columns = waveform.read(tmp_path / "wakeup.txt", ["x", "mid", "pd_n"])
+    with pytest.raises(SystemExit):
+        wakeup.figures(columns, VDD)
