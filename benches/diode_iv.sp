@@ -8,7 +8,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 * nrcore with MID from midbuf, which runs from the bias VBP
-xnr vdda 0 pd pdb x v2 mid vbn vbp nrcore
+xnr vdda 0 pd pdb pd pdb x v2 mid vbn vbp nrcore
 xmid vdda 0 pd pdb vbp mid xtap midbuf
 
 * X swept; the far end of R held at VDDA/2, its current subtracted

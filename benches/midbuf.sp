@@ -116,6 +116,14 @@ meas tran t_settle WHEN band=0 FALL=LAST
 let t_mid_ns = (t_settle - t_release)*1e9
 echo "t_mid_ns = $&t_mid_ns"
 
+* overshoot and current once the start-up boosts have let go
+meas tran mid_peak MAX v(mid) FROM=5u TO=7u
+meas tran i_woken AVG i(vmb) FROM=6.5u TO=7u
+let mid_over_mv = (mid_peak - final)*1e3
+let i_woken_ua = i_woken*1e6
+echo "mid_over_mv = $&mid_over_mv"
+echo "i_woken_ua = $&i_woken_ua"
+
 * levels in the hold state and current, before power-down
 meas tran mid_v FIND v(mid) AT=1.9u
 meas tran xtap_v FIND v(xtap) AT=1.9u

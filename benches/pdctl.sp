@@ -10,8 +10,13 @@ emid mid 0 vol='v(vdda)/2'
 vclk clks 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 rclk clks clk 1k
 
-* PD_N: release just after a CLK rise, then a 50 ns low pulse
-vpdn pdns 0 pwl(0 0 4.26u 0 4.262u {vdd} 7.21u {vdd} 7.212u 0 7.26u 0 7.262u {vdd})
+* PD_N releases 10 ns after a rise, 10 ns after a fall, mid-high and mid-low, then a 50 ns low pulse
+vpdn pdns 0 pwl(0 0
++ 4.26u 0 4.262u {vdd} 6.9u {vdd} 6.902u 0
++ 7.51u 0 7.512u {vdd} 8.9u {vdd} 8.902u 0
++ 9.375u 0 9.377u {vdd} 10.9u {vdd} 10.902u 0
++ 11.625u 0 11.627u {vdd} 13.21u {vdd} 13.212u 0
++ 13.26u 0 13.262u {vdd})
 rpdn pdns pd_n 1k
 
 * devices under test
@@ -26,45 +31,148 @@ xsap2 vdda ck vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 
 
 .control
 set num_threads=1
-save v(pdns) v(hvy) v(hx) v(ck) v(pd) i(vctl) v(vsup)
-tran 0.1n 9u 0 0.1n
-let half = v(vsup)[0]/2
-let low = v(vsup)[0]*0.1
-let high = v(vsup)[0]*0.9
+save v(pdns) v(hvy) v(hx) v(ck) i(vctl) v(vsup)
 
-* release after a long power-down
-meas tran hvy_release trig v(pdns) val=$&half rise=1 targ v(hvy) val=$&half fall=1
-meas tran hx_release trig v(pdns) val=$&half rise=1 targ v(hx) val=$&half fall=1
+* results kept across both runs
+let runs = 0
+let failed = 0
+let coarse = 0
+let skew = 0
+let hvy_late = 0
+let hvy_early = 1
+let hx_late = 0
+let gap_short = 1
+let gap_long = 0
+let pulse_hvy = 0
+let pulse_hx = 0
 
-* release after the short pulse
-meas tran hvy_pulse trig v(pdns) val=$&half rise=2 targ v(hvy) val=$&half fall=2
-meas tran hx_pulse trig v(pdns) val=$&half rise=2 targ v(hx) val=$&half fall=2
-meas tran hvy_parked find v(hvy) at=7.25u
-meas tran hx_parked find v(hx) at=7.25u
+* same deck at a 1 ns and a 0.1 ns step ceiling
+foreach step 1n 0.1n
+  tran $step 14.7u 0 $step
+  let half = v(vsup)[0]/2
+  let low = v(vsup)[0]*0.1
+  let high = v(vsup)[0]*0.9
+
+  * preset every measure so that a failed one reads as a fault
+  let hvy_rise = -1
+  let hvy_fall = -1
+  let hvy_high = -1
+  let hvy_low = -1
+  let hvy_pulse = -1
+  let hx_rise = -1
+  let hx_fall = -1
+  let hx_high = -1
+  let hx_low = -1
+  let hx_pulse = -1
+
+  * HVY and HX after each release
+  meas tran hvy_rise trig v(pdns) val=$&half td=4.2u rise=1 targ v(hvy) val=$&half td=4.2u fall=1
+  meas tran hx_rise trig v(pdns) val=$&half td=4.2u rise=1 targ v(hx) val=$&half td=4.2u fall=1
+  meas tran hvy_fall trig v(pdns) val=$&half td=7.4u rise=1 targ v(hvy) val=$&half td=7.4u fall=1
+  meas tran hx_fall trig v(pdns) val=$&half td=7.4u rise=1 targ v(hx) val=$&half td=7.4u fall=1
+  meas tran hvy_high trig v(pdns) val=$&half td=9.3u rise=1 targ v(hvy) val=$&half td=9.3u fall=1
+  meas tran hx_high trig v(pdns) val=$&half td=9.3u rise=1 targ v(hx) val=$&half td=9.3u fall=1
+  meas tran hvy_low trig v(pdns) val=$&half td=11.55u rise=1 targ v(hvy) val=$&half td=11.55u fall=1
+  meas tran hx_low trig v(pdns) val=$&half td=11.55u rise=1 targ v(hx) val=$&half td=11.55u fall=1
+  meas tran hvy_pulse trig v(pdns) val=$&half td=13.23u rise=1 targ v(hvy) val=$&half td=13.23u fall=1
+  meas tran hx_pulse trig v(pdns) val=$&half td=13.23u rise=1 targ v(hx) val=$&half td=13.23u fall=1
+  compose hvy_times values $&hvy_rise $&hvy_fall $&hvy_high $&hvy_low
+  compose hx_times values $&hx_rise $&hx_fall $&hx_high $&hx_low
+  compose times values $&hvy_rise $&hvy_fall $&hvy_high $&hvy_low $&hvy_pulse $&hx_rise $&hx_fall $&hx_high $&hx_low $&hx_pulse
+  let gap = hx_times - hvy_times
+  echo "step $step: HVY after release $&hvy_times s, HX after HVY $&gap s"
+
+  * worst over phases and steps
+  if vecmax(hvy_times) gt const.hvy_late
+    let const.hvy_late = vecmax(hvy_times)
+  end
+  if vecmin(hvy_times) lt const.hvy_early
+    let const.hvy_early = vecmin(hvy_times)
+  end
+  if vecmax(hx_times) gt const.hx_late
+    let const.hx_late = vecmax(hx_times)
+  end
+  if vecmin(gap) lt const.gap_short
+    let const.gap_short = vecmin(gap)
+  end
+  if vecmax(gap) gt const.gap_long
+    let const.gap_long = vecmax(gap)
+  end
+  if hvy_pulse gt const.pulse_hvy
+    let const.pulse_hvy = hvy_pulse
+  end
+  if hx_pulse gt const.pulse_hx
+    let const.pulse_hx = hx_pulse
+  end
+
+  * a failed measure spoils the whole run
+  if vecmin(times) lt 0
+    let const.failed = 1
+  end
+
+  * compare with the first run
+  let const.runs = const.runs + 1
+  if const.runs eq 1
+    let const.coarse = times
+  else
+    let const.skew = vecmax(abs(times - const.coarse))
+  end
+end
+
+* outputs held during the pulse
+let hvy_parked = -1
+let hx_parked = -1
+meas tran hvy_parked find v(hvy) at=13.25u
+meas tran hx_parked find v(hx) at=13.25u
 
 * CK edges after release
+let ck_rise = -1
+let ck_fall = -1
 meas tran ck_rise trig v(ck) val=$&low td=5.5u rise=1 targ v(ck) val=$&high td=5.5u rise=1
 meas tran ck_fall trig v(ck) val=$&high td=5.5u fall=1 targ v(ck) val=$&low td=5.5u fall=1
 
 * supply current parked with CLK running, and running after release
+let ipd = 1
+let irun = 1
 meas tran ipd avg i(vctl) from=2u to=4u
-meas tran irun avg i(vctl) from=6u to=7u
+meas tran irun avg i(vctl) from=5.75u to=6.75u
 
-let t_hvy_ns = hvy_release*1e9
-let t_hx_ns = hx_release*1e9
-let t_hvy_pulse_ns = hvy_pulse*1e9
-let t_hx_pulse_ns = hx_pulse*1e9
-let idd_pd_na = -ipd*1e9
 let ck_rise_ps = ck_rise*1e12
 let ck_fall_ps = ck_fall*1e12
+let idd_pd_na = -ipd*1e9
 let idd_run_ua = -irun*1e6
-echo "t_hvy_ns = $&t_hvy_ns"
-echo "t_hx_ns = $&t_hx_ns"
-echo "t_hvy_pulse_ns = $&t_hvy_pulse_ns"
-echo "t_hx_pulse_ns = $&t_hx_pulse_ns"
 echo "idd_pd_na = $&idd_pd_na"
+echo "idd_run_ua = $&idd_run_ua"
 echo "ck_rise_ps = $&ck_rise_ps"
 echo "ck_fall_ps = $&ck_fall_ps"
-echo "idd_run_ua = $&idd_run_ua"
+
+* release figures, worst over phases and both steps
+setplot const
+if failed or runs lt 2
+  let hvy_late = -1
+  let hvy_early = -1
+  let hx_late = -1
+  let gap_short = -1
+  let gap_long = -1
+  let pulse_hvy = -1
+  let pulse_hx = -1
+  let skew = 1
+end
+let t_hvy_ns = hvy_late*1e9
+let t_hvy_min_ns = hvy_early*1e9
+let t_hx_ns = hx_late*1e9
+let t_hx_gap_min_ns = gap_short*1e9
+let t_hx_gap_max_ns = gap_long*1e9
+let t_hvy_pulse_ns = pulse_hvy*1e9
+let t_hx_pulse_ns = pulse_hx*1e9
+let step_skew_ns = skew*1e9
+echo "t_hvy_ns = $&t_hvy_ns"
+echo "t_hvy_min_ns = $&t_hvy_min_ns"
+echo "t_hx_ns = $&t_hx_ns"
+echo "t_hx_gap_min_ns = $&t_hx_gap_min_ns"
+echo "t_hx_gap_max_ns = $&t_hx_gap_max_ns"
+echo "t_hvy_pulse_ns = $&t_hvy_pulse_ns"
+echo "t_hx_pulse_ns = $&t_hx_pulse_ns"
+echo "step_skew_ns = $&step_skew_ns"
 .endc
 .end

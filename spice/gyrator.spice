@@ -1,7 +1,7 @@
 * Gyrator-C inductor
 
 * L = CL / (gm_a gm_b) with ota_a from V2 - MID into Y, ota_b from MID - Y into V2
-.subckt gyrator VDDA VSS PDB VBN V2 Y MID
+.subckt gyrator VDDA VSS PD PDB VBN V2 Y MID
 
 * Filtered MID for the OTA reference inputs. Y couples into the reference through the six ota_b
 * pairs, and the follower's resistive output impedance turned that into -1.1 of g_p R; behind
@@ -12,21 +12,22 @@ xf3 f2 f3 VSS sky130_fd_pr__res_high_po w=1 l=2.7
 xf4 f3 MIDG VSS sky130_fd_pr__res_high_po w=1 l=2.7
 xcf MIDG VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mf=1
 
-* ota_a: one cell, gm_a = gm_unit
-xa VDDA VSS PDB VBN V2 MIDG Y ota
+* ota_a: a replica of the Chua diode, gm_a = gm_unit; its systematic offset follows the
+* diode centre, so the two cancel in the asymmetry of the core
+xa VDDA VSS PD PDB VBN V2 MIDG Y otasym
 
 * ota_b: six cells in parallel, since the inductor current peaks near 105 uA
-xb1 VDDA VSS PDB VBN MIDG Y V2 ota
-xb2 VDDA VSS PDB VBN MIDG Y V2 ota
-xb3 VDDA VSS PDB VBN MIDG Y V2 ota
-xb4 VDDA VSS PDB VBN MIDG Y V2 ota
-xb5 VDDA VSS PDB VBN MIDG Y V2 ota
-xb6 VDDA VSS PDB VBN MIDG Y V2 ota
+xb1 VDDA VSS PD PDB VBN MIDG Y V2 ota
+xb2 VDDA VSS PD PDB VBN MIDG Y V2 ota
+xb3 VDDA VSS PD PDB VBN MIDG Y V2 ota
+xb4 VDDA VSS PD PDB VBN MIDG Y V2 ota
+xb5 VDDA VSS PD PDB VBN MIDG Y V2 ota
+xb6 VDDA VSS PD PDB VBN MIDG Y V2 ota
 
 * CL: 18.4 x 18.4 um MIM, 0.7 pF, for beta near 20
 xcl YC VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 mf=1
 
-* Rz in series with CL adds Rz gm_a gm_b across C2. About 350 Ohm cancels the negative
+* Rz in series with CL adds Rz gm_a gm_b across C2. About 1.5 kOhm cancels the negative
 * conductance that the OTAs' mirror lag leaves there, which alone makes C2 and L oscillate.
-xrz Y YC VSS sky130_fd_pr__res_high_po w=2 l=1
+xrz Y YC VSS sky130_fd_pr__res_high_po w=1 l=3.5
 .ends gyrator
