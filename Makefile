@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists clean clean-netlists venv test pytest signoff macro
+.PHONY: all netlists clean clean-netlists venv test pytest signoff macro plots
 
 all: netlists
 
@@ -40,7 +40,6 @@ venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
@@ -49,6 +48,19 @@ test: pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
+
+# whole macro at typical, with the phase portrait of X against V2
+macro: netlists venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/hescro.toml bits --corner tt
+	$(PYTHON) -m model.plots phase doc/x_v2_tt.png "HESCRO core at tt, schematic (bits bench)" \
+	  build/signoff/hescro.sim.bits/spec/bits/tt
+
+# datasheet plots from the last whole sign-off run
+RUN := build/signoff/hescro/spec
+
+plots: venv
+	$(PYTHON) -m model.plots wakeup doc/wakeup.png "Wake-up, schematic (wakeup bench)" \
+	  $(RUN)/wakeup/tt $(RUN)/wakeup/ss $(RUN)/wakeup/ff
 
 signoff: netlists venv
 	for config in $(CONFIGS); do \

@@ -9,8 +9,8 @@ HESCRO bits: whole macro, 64 samples at 2 MHz
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* PD_N released at 100 ns; CLK at 2 MHz, both through 1 kOhm with 2 ns edges
-vpdn pdn_src 0 pwl(0 0 100n 0 102n {vdd})
+* PD_N released at 9.1 us, after the power-on count; CLK at 2 MHz, both through 1 kOhm with 2 ns edges
+vpdn pdn_src 0 pwl(0 0 9.1u 0 9.102u {vdd})
 rpdn pdn_src pd_n 1k
 vclk clk_src 0 pulse(0 {vddd} 250n 2n 2n 248n 500n)
 rclk clk_src clk 1k
@@ -23,12 +23,15 @@ chf health_fail 0 5f
 
 .control
 set num_threads=1
-save v(xdut.x) v(xdut.mid) v(raw) v(clk) i(vdda)
-tran 1n 34.6u
-meas tran idd_avg avg i(vdda) from=2.25u to=34.25u
+save v(xdut.x) v(xdut.v2) v(xdut.mid) v(raw) v(clk) v(pd_n) i(vdda)
+tran 1n 43.6u
+meas tran idd_avg avg i(vdda) from=11.25u to=43.25u
 let idd_active_ma = -idd_avg * 1e3
 echo "idd_active_ma = $&idd_active_ma"
-linearize v(xdut.x) v(xdut.mid) v(raw) v(clk)
-wrdata bits.txt v(xdut.x) v(xdut.mid) v(raw) v(clk)
+linearize v(xdut.x) v(xdut.v2) v(xdut.mid) v(raw) v(clk) v(pd_n)
+wrdata bits.txt v(xdut.x) v(xdut.mid) v(raw) v(clk) v(pd_n)
+
+* phase portrait for the datasheet
+wrdata phase.txt v(xdut.x) v(xdut.v2) v(xdut.mid)
 .endc
 .end

@@ -9,7 +9,7 @@ vpdb pdb 0 {vdd}
 
 * nrcore with MID from midbuf, which runs from the bias VBP
 xnr vdda 0 pd pdb pd pdb x v2 mid vbn vbp nrcore
-xmid vdda 0 pd pdb vbp mid xtap midbuf
+xmid vdda 0 pd pdb vbp mid midbuf
 
 * X swept; the far end of R held at VDDA/2, its current subtracted
 vx x 0 {vdd/2}

@@ -9,7 +9,7 @@ vpdb pdb 0 {vdd}
 
 * bias and mid-rail as in the core
 xb vdda 0 pd pdb vbn vbp bias
-xmid vdda 0 pd pdb vbp mid xtap midbuf
+xmid vdda 0 pd pdb vbp mid midbuf
 
 * V2 finds its own operating point through R to a copy of MID, as it does through X in the core,
 * so that ota_a's offset does not drive ota_b into its limits. AC current is injected into V2 and

@@ -1,4 +1,4 @@
-* midbuf: loop gain, MID and XTAP levels, release and supply current
+* midbuf: loop gain, MID level, release and supply current
 
 * supplies and stimulus
 VDD VDDA 0 {vdd}
@@ -18,7 +18,7 @@ VCK CK 0 0
 
 * bias and buffer
 XBIAS VDDA 0 PD PDB VBN VBP bias
-XDUT VDDM 0 PD PDBM VBP MID XTAP midbuf
+XDUT VDDM 0 PD PDBM VBP MID midbuf
 
 * core gates on MID: eight lvt pairs with unit tails
 .subckt gatepair VDDA VSS MID XREF VBN
@@ -37,23 +37,21 @@ XG8 VDDA 0 MID XREF VBN gatepair
 XSA VDDA 0 CK XREF MID RAW strongarm
 
 * hold load through the park switches
-XPARK VDDA 0 HX HXB HVY HVYB X XTAP V2 Y MID park
+XPARK VDDA 0 HX HXB HVY HVYB X VBP V2 Y MID park
 XC2 V2 0 sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
-XCL Y 0 sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 m=1
-XC1 X 0 sky130_fd_pr__cap_mim_m3_1 W=12.6 L=12.6 MF=1 m=1
-XR X V2 0 sky130_fd_pr__res_high_po W=1 L=14.6 mult=1 m=1
+XRZ Y YC 0 sky130_fd_pr__res_high_po W=1 L=3.5 mult=1 m=1
+XCL YC 0 sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
+XC1 X 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
+XR X V2 0 sky130_fd_pr__res_high_po W=1 L=10.8 mult=1 m=1
 
 * loop breaks at the shunt gates
 LB XDUT.D XDUT.G 1e6
 CB XDUT.G INJ 1
 VINJ INJ 0 DC 0 AC 0
-LBX XDUT.DX XDUT.GX 1e6
-CBX XDUT.GX INJX 1
-VINJX INJX 0 DC 0 AC 0
 
 .control
 set num_threads=1
-save v(mid) v(xtap) v(pd) v(vdda) i(vmb) v(xdut.d) v(xdut.g) v(xdut.dx) v(xdut.gx)
+save v(mid) v(pd) v(vdda) i(vmb) v(xdut.d) v(xdut.g)
 op
 let vd = v(vdda)
 let negvd = -v(vdda)
@@ -75,7 +73,7 @@ meas ac ugf_run_hz WHEN loop_db=0 FALL=1
 meas ac pm_run_deg FIND loop_ph WHEN loop_db=0 FALL=1
 set pm_run = $&pm_run_deg
 
-* hold state: V2 and Y on MID, X on XTAP
+* hold state: V2 and Y on MID through the park switches
 alter vhvy dc = $vdd_v
 alter vhvyb dc = 0
 alter vhx dc = $vdd_v
@@ -88,25 +86,14 @@ meas ac ugf_hold_hz WHEN loop_db=0 FALL=1
 meas ac pm_hold_deg FIND loop_ph WHEN loop_db=0 FALL=1
 set pm_hold = $&pm_hold_deg
 
-* XTAP follower in the hold state
-alter vinj acmag = 0
-alter vinjx acmag = 1
-ac dec 40 1k 1g
-let loopx = -v(xdut.dx)/v(xdut.gx)
-let loopx_db = db(loopx)
-let loopx_ph = 180 + cph(loopx)*180/pi
-meas ac pm_xtap_deg FIND loopx_ph WHEN loopx_db=0 FALL=1
 let pm_deg = min($pm_run, $pm_hold)
 echo "pm_run_deg = $pm_run"
 echo "pm_hold_deg = $pm_hold"
-echo "pm_xtap_deg = $&pm_xtap_deg"
 echo "pm_deg = $&pm_deg"
 
-* Close both loops for the transient: the break capacitors would freeze the gates.
-alter vinjx acmag = 0
+* Close the loop for the transient: the break capacitor would freeze the gate.
 alter vopen dc = 0
 alter cb = 1e-21
-alter cbx = 1e-21
 tran 2n 7u
 let final = v(mid)[length(v(mid))-1]
 let band = abs(v(mid) - final) - 0.02*final
@@ -126,15 +113,12 @@ echo "i_woken_ua = $&i_woken_ua"
 
 * levels in the hold state and current, before power-down
 meas tran mid_v FIND v(mid) AT=1.9u
-meas tran xtap_v FIND v(xtap) AT=1.9u
 meas tran i_run AVG i(vmb) FROM=1u TO=2u
 meas tran i_pd AVG i(vmb) FROM=4.5u TO=5u
 let mid_err_mv = (mid_v - half)*1e3
-let xtap_mv = (xtap_v - mid_v)*1e3
 let i_midbuf_ua = i_run*1e6
 let idd_pd_na = i_pd*1e9
 echo "mid_err_mv = $&mid_err_mv"
-echo "xtap_mv = $&xtap_mv"
 echo "i_midbuf_ua = $&i_midbuf_ua"
 echo "idd_pd_na = $&idd_pd_na"
 .endc

@@ -7,7 +7,7 @@ vpdb pdb 0 {vdd}
 
 * bias and mid-rail as in the core
 xb vdda 0 pd pdb vbn vbp bias
-xmid vdda 0 pd pdb vbp mid xtap midbuf
+xmid vdda 0 pd pdb vbp mid midbuf
 
 * INP swept about MID, OUT held at MID, its current read
 ein inp_dc 0 mid 0 1

@@ -23,8 +23,9 @@ First review
        both scrolls, which passes wake-up, ones fraction and scroll count.
      - high
      - In power-down X, V2 and Y are shorted to MID, which is pulled to VSS. On release V2 and Y
-       stay on MID until the second rising CK edge, and X is held at XTAP (20 to 60 mV above MID)
-       until the next falling edge (park, pdctl).
+       stay on MID until HVY falls on a rising CK edge 0.6 to 1.0 us later, with MID within 2%
+       after about 0.1 us. X is held at XTAP (20 to 60 mV above MID) with the diode off until HX
+       falls on the next falling edge (park, pdctl, nrcore).
      - bits (dwell_cv) and wakeup at every corner
    * - O2
      - OTA output conductance at g_o R of 0.03 on both OTAs leaves the core in one scroll.
@@ -41,7 +42,8 @@ First review
      - Ga R moves with c and beta with c squared, so corners change the attractor.
      - high
      - Every pair runs at the bias unit's density, so gm tracks 1/Rb, and R and Rb share one
-       res_high_po segment. Holding c within 4% over the corners is not yet shown.
+       res_high_po segment. The bias bench gives c of 0.965 (tt), 0.923 (ss) and 0.978 (ff), so
+       ss is 4.4% low, just outside the 4% aim, and the bits bench still shows chaos there.
      - bias (c), diode_iv, bits at every corner
    * - L2
      - No row told the periodic orbit from the double scroll, and MID rising past a parked X
@@ -59,8 +61,9 @@ First review
    * - L4
      - The ones fraction follows core asymmetry steeply (0.33 at 4.8 mV).
      - high
-     - Diode mirrors of repeated unit devices whose input nodes sit near MID, as X does. The
-       systematic centre offset fell from 6.3 mV to 0.5 mV at tt.
+     - Diode mirrors of repeated unit devices whose input nodes sit near MID, as X does, and
+       ota_a built as a replica of the diode's input stage (otasym), so that the two systematic
+       offsets cancel in the core asymmetry at every corner.
      - diode_iv, bits at every corner
    * - B1
      - A plain flipped voltage follower fed VDDA/2 lands a Vgs low.
@@ -87,3 +90,43 @@ First review
      - medium
      - beta is measured by the gyrator bench, and CL is set from that.
      - gyrator
+
+Second review
+-------------
+
+These cases came from a reading of the plan alone. Each was run on the shortest bench that shows
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Supplies ramp up with PD_N high. Nothing resets the health test, and the core is never
+       parked, so it may start while MID ramps and fall into the periodic orbit.
+     - high
+     - pdctl holds a power-on latch that forces the power-down state until VDDA is up, and the
+       release sequence then runs as after PD_N. The health test is not built yet; its reset
+       must also come from this power-on state, and that part stays on the pending list.
+     - ramp bench (own rows ramp_wake and ramp_chaos), bias_start ramp case
+   * - 2
+     - A lag td around the gyrator adds -td/L across C2, and lag in the diode adds to C1. The
+       equations and sweeps of the plan hold neither.
+     - high
+     - Rz in series with CL cancels the gyrator's lag, measured as g_p R by the gyrator bench at
+       every corner. The diode's lag is part of the C1 choice, and the core is judged by the bits
+       bench on transistors. The remaining g_p R (-0.09 to -0.22) misses the 0.01 budget and is
+       pending. The model is not built yet, so neither lag is in it.
+     - gyrator, bits at every corner
+   * - 3
+     - The mid-rail buffer's phase margin is checked only with gates as its load, while during
+       the hold it also drives C2 and CL through the park switches.
+     - high
+     - The midbuf bench opens the loop in the run state and in the hold state, with V2 and Y on
+       MID through the real park switches, and reports the worse margin as pm_deg.
+     - midbuf (pm_run_deg, pm_hold_deg, pm_deg)

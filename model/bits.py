@@ -9,16 +9,22 @@ from model import measure, waveform
 
 SAMPLES = 64
 PERIOD = 0.5e-6
-FIRST_AFTER = 2e-6
+AFTER_RELEASE = 2e-6
 
 
 def figures(columns, vdda, vddd):
     """ones_fraction, scroll_changes, dwell_cv and the outer swing of one run."""
-    time, x, mid, raw, clock = (columns[name] for name in ("time", "x", "mid", "raw", "clk"))
+    time, x, mid, raw, clock, release_pin = (columns[name] for name in ("time", "x", "mid", "raw", "clk", "pd_n"))
+    releases = waveform.rising_edges(time, release_pin, vdda / 2)
+    if len(releases) != 1:
+        raise SystemExit(f"PD_N rises {len(releases)} times, not once")
+    first = releases[0] + AFTER_RELEASE
+
+    # take the samples from 2 us after the release
     edges = waveform.rising_edges(time, clock, vddd / 2)
-    edges = edges[edges >= FIRST_AFTER][:SAMPLES]
+    edges = edges[edges >= first][:SAMPLES]
     if len(edges) < SAMPLES:
-        raise SystemExit(f"only {len(edges)} clock edges after {FIRST_AFTER * 1e6:g} us")
+        raise SystemExit(f"only {len(edges)} clock edges after {first * 1e6:g} us")
     end = edges[-1] + PERIOD
     if end > time[-1]:
         raise SystemExit("the run ends before the last sample is read")
@@ -39,7 +45,7 @@ def figures(columns, vdda, vddd):
 
 
 def main():
-    columns = waveform.read(waveform.run_folder() / "bits.txt", ["x", "mid", "raw", "clk"])
+    columns = waveform.read(waveform.run_folder() / "bits.txt", ["x", "mid", "raw", "clk", "pd_n"])
     vdda = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
     for name, value in figures(columns, vdda, vddd).items():

@@ -1,9 +1,9 @@
 * Chua core: nrcore, tank, gyrator and park switches
 
-.subckt core VDDA VSS PD PDB HX HXB HVY HVYB MID XTAP X V2 Y VBP
+.subckt core VDDA VSS PD PDB HX HXB HVY HVYB MID X V2 Y VBP
 xnr VDDA VSS PD PDB HX HXB X V2 MID VBN VBP nrcore
 xgyr VDDA VSS PD PDB VBN V2 Y MID gyrator
-xpark VDDA VSS HX HXB HVY HVYB X XTAP V2 Y MID park
+xpark VDDA VSS HX HXB HVY HVYB X VBP V2 Y MID park
 
 * C1: 8.5 x 8.5 um MIM, 0.15 pF; the diode, comparator, switch and wiring bring X near 0.3 pF
 xc1 X VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1

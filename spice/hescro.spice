@@ -3,12 +3,12 @@
 .subckt hescro VDDA VDDD VSS CLK PD_N RAW HEALTH_FAIL VALID
 
 * control and clock
-xpdctl VDDA VSS PD_N CK PD PDB HX HXB HVY HVYB pdctl
+xpdctl VDDA VSS PD_N CK CLK PD PDB HX HXB HVY HVYB pdctl
 xclk VDDA VSS CLK PD CK clkbuf
 
 * core, mid-rail and sampler
-xcore VDDA VSS PD PDB HX HXB HVY HVYB MID XTAP X V2 Y VBP core
-xmid VDDA VSS PD PDB VBP MID XTAP midbuf
+xcore VDDA VSS PD PDB HX HXB HVY HVYB MID X V2 Y VBP core
+xmid VDDA VSS PD PDB VBP MID midbuf
 xsa VDDA VSS CK X MID RAW strongarm
 
 * The health test is not built yet: VALID and HEALTH_FAIL are held low, so no bit is marked

@@ -1,9 +1,9 @@
-"""Post scripts of the bits and wakeup benches on written waveforms"""
+"""Post scripts of the bits, wakeup and ramp benches on written waveforms"""
 
 import numpy as np
 import pytest
 
-from model import bits, waveform, wakeup
+from model import bits, ramp, waveform, wakeup
 
 VDD = 1.8
 MID = 0.9
@@ -18,21 +18,23 @@ def write(path, time, *signals):
 
 def bits_signals(pattern):
     """2 MHz clock from 0.25 us, RAW set just after each rising edge, X jumping scrolls every 0.3 us."""
-    time = np.arange(0, 34.6e-6, 1e-9)
+    time = np.arange(0, 40e-6, 1e-9)
     phase = (time - 0.25e-6) % 0.5e-6
     clock = np.where((time >= 0.25e-6) & (phase < 0.25e-6), VDD, 0.0)
     edge = np.floor((time - 0.25e-6 - 5e-9) / 0.5e-6).astype(int)
     raw = np.where(edge >= 0, np.array(pattern)[np.clip(edge, 0, len(pattern) - 1)] * VDD, 0.0)
     x = MID + 0.3 * np.where((time // 0.3e-6) % 2 == 0, 1.0, -1.0)
-    return time, x, np.full_like(time, MID), raw, clock
+    pd_n = np.where(time > 0.1e-6, VDD, 0.0)
+    return time, x, np.full_like(time, MID), raw, clock, pd_n
 
 
 def test_bits_known_answer(tmp_path):
-    # edges after 2 us start at 2.25 us, the fifth edge; one in four of the counted bits is a one
+    # edges 2 us after the release at 0.1 us start at 2.25 us, the fifth edge; one in four of the
+    # counted bits is a one
     pattern = [0] * 4 + [1, 0, 0, 0] * 16 + [1] * 10
-    time, x, mid, raw, clock = bits_signals(pattern)
-    write(tmp_path / "bits.txt", time, x, mid, raw, clock)
-    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk"])
+    time, x, mid, raw, clock, pd_n = bits_signals(pattern)
+    write(tmp_path / "bits.txt", time, x, mid, raw, clock, pd_n)
+    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk", "pd_n"])
     found = bits.figures(columns, VDD, VDD)
     assert found["ones_fraction"] == pytest.approx(0.25)
     # X changes scroll every 0.3 us over the 32 us of samples
@@ -43,17 +45,17 @@ def test_bits_known_answer(tmp_path):
 
 def test_bits_inverted_raw(tmp_path):
     pattern = [0] * 4 + [0, 1, 1, 1] * 16 + [1] * 10
-    time, x, mid, raw, clock = bits_signals(pattern)
-    write(tmp_path / "bits.txt", time, x, mid, raw, clock)
-    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk"])
+    time, x, mid, raw, clock, pd_n = bits_signals(pattern)
+    write(tmp_path / "bits.txt", time, x, mid, raw, clock, pd_n)
+    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk", "pd_n"])
     assert bits.figures(columns, VDD, VDD)["ones_fraction"] == pytest.approx(0.75)
 
 
 def test_bits_short_run_fails(tmp_path):
-    time, x, mid, raw, clock = bits_signals([0] * 80)
+    time, x, mid, raw, clock, pd_n = bits_signals([0] * 80)
     keep = time < 20e-6
-    write(tmp_path / "bits.txt", time[keep], x[keep], mid[keep], raw[keep], clock[keep])
-    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk"])
+    write(tmp_path / "bits.txt", time[keep], x[keep], mid[keep], raw[keep], clock[keep], pd_n[keep])
+    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk", "pd_n"])
     with pytest.raises(SystemExit):
         bits.figures(columns, VDD, VDD)
 
@@ -104,3 +106,63 @@ def test_wakeup_one_side_fails(tmp_path):
     columns = waveform.read(tmp_path / "wakeup.txt", ["x", "mid", "pd_n"])
     with pytest.raises(SystemExit):
         wakeup.figures(columns, VDD)
+
+
+def test_bits_window_follows_release(tmp_path):
+    # 64 ones from the fifth edge; a release 2 us later moves the window four edges on
+    pattern = [0] * 4 + [1] * 64 + [0] * 20
+    time, x, mid, raw, clock, pd_n = bits_signals(pattern)
+    late = np.where(time > 2.1e-6, VDD, 0.0)
+    for release, expected in ((pd_n, 1.0), (late, 60 / 64)):
+        write(tmp_path / "bits.txt", time, x, mid, raw, clock, release)
+        columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk", "pd_n"])
+        assert bits.figures(columns, VDD, VDD)["ones_fraction"] == pytest.approx(expected)
+
+
+def test_bits_two_releases_fail(tmp_path):
+    time, x, mid, raw, clock, pd_n = bits_signals([0] * 80)
+    pd_n[(time > 1e-6) & (time < 1.1e-6)] = 0.0
+    write(tmp_path / "bits.txt", time, x, mid, raw, clock, pd_n)
+    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk", "pd_n"])
+    with pytest.raises(SystemExit):
+        bits.figures(columns, VDD, VDD)
+
+
+def ramp_signals(leaves):
+    """Supply ramp to VDD in 10 us; X leaves above at 12 us, below at 12.5 us, then changes scroll
+    after dwells of 0.1 and 0.3 us in turn, if leaves is set."""
+    time = np.arange(0, 28e-6, 2e-9)
+    supply = np.minimum(time / 10e-6, 1.0) * VDD
+    mid = supply / 2
+    side = np.zeros_like(time)
+    if leaves:
+        moments = [12e-6, 12.5e-6]
+        while moments[-1] < time[-1]:
+            moments.append(moments[-1] + (0.1e-6 if len(moments) % 2 == 0 else 0.3e-6))
+        for index, (start, end) in enumerate(zip(moments[:-1], moments[1:])):
+            side[(time >= start) & (time < end)] = 1.0 if index % 2 == 0 else -1.0
+    return time, mid + 0.3 * side, mid, supply
+
+
+def test_ramp_known_answer(tmp_path):
+    write(tmp_path / "ramp.txt", *ramp_signals(True))
+    columns = waveform.read(tmp_path / "ramp.txt", ["x", "mid", "vdda"])
+    found = ramp.figures(columns, VDD)
+    assert found["t_wake_ramp_us"] == pytest.approx(2.5, abs=0.01)
+    # dwells of 0.1 and 0.3 us: 40 changes in 8 us, spread 0.1 / 0.2
+    assert found["ramp_scroll_changes"] == pytest.approx(40, abs=1)
+    assert found["ramp_dwell_cv"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_ramp_no_start_fails(tmp_path):
+    write(tmp_path / "ramp.txt", *ramp_signals(False))
+    columns = waveform.read(tmp_path / "ramp.txt", ["x", "mid", "vdda"])
+    with pytest.raises(SystemExit):
+        ramp.figures(columns, VDD)
+
+
+def test_ramp_low_supply_fails(tmp_path):
+    write(tmp_path / "ramp.txt", *ramp_signals(True))
+    columns = waveform.read(tmp_path / "ramp.txt", ["x", "mid", "vdda"])
+    with pytest.raises(SystemExit):
+        ramp.figures(columns, 1.98)

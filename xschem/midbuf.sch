@@ -11,7 +11,6 @@ C {ipin.sym} -300 -840 0 0 {name=p3 lab=PD}
 C {ipin.sym} -300 -810 0 0 {name=p4 lab=PDB}
 C {ipin.sym} -300 -780 0 0 {name=p5 lab=VBP}
 C {opin.sym} -300 -750 0 0 {name=p6 lab=MID}
-C {opin.sym} -300 -720 0 0 {name=p7 lab=XTAP}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MSW L=1 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 -900 0 0 {name=l2 lab=PD}
@@ -198,70 +197,6 @@ C {lab_pin.sym} 1480 -310 0 0 {name=l120 lab=PD}
 C {lab_pin.sym} 1520 -280 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 1520 -310 0 0 {name=l122 lab=VSS}
 T {MID to VSS in power-down} 1540 -355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPX L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 0 {name=l123 lab=VDDA}
-C {lab_pin.sym} -20 -160 0 0 {name=l124 lab=VBP}
-C {lab_pin.sym} 20 -130 0 0 {name=l125 lab=XTAP}
-C {lab_pin.sym} 20 -160 0 0 {name=l126 lab=VDDA}
-T {VBP unit, 12.7 uA into XTAP} 40 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -160 0 0 {name=M1XA L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -190 0 0 {name=l127 lab=XTAP}
-C {lab_pin.sym} 180 -160 0 0 {name=l128 lab=VGX}
-C {lab_pin.sym} 220 -130 0 0 {name=l129 lab=DX}
-C {lab_pin.sym} 220 -160 0 0 {name=l130 lab=XTAP}
-T {input unit at 1.6 uA, bulk on XTAP} 240 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -160 0 0 {name=M1XB L=0.5 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -190 0 0 {name=l131 lab=XTAP}
-C {lab_pin.sym} 380 -160 0 0 {name=l132 lab=VGX}
-C {lab_pin.sym} 420 -130 0 0 {name=l133 lab=DX}
-C {lab_pin.sym} 420 -160 0 0 {name=l134 lab=XTAP}
-T {input unit at 1.6 uA, bulk on XTAP} 440 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -50 0 0 {name=MSX1 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -80 0 0 {name=l135 lab=DX}
-C {lab_pin.sym} 180 -50 0 0 {name=l136 lab=N}
-C {lab_pin.sym} 220 -20 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 220 -50 0 0 {name=l138 lab=VSS}
-T {drain sink unit, 1.6 uA} 240 -95 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -50 0 0 {name=MSX2 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -80 0 0 {name=l139 lab=DX}
-C {lab_pin.sym} 380 -50 0 0 {name=l140 lab=N}
-C {lab_pin.sym} 420 -20 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 420 -50 0 0 {name=l142 lab=VSS}
-T {drain sink unit, 1.6 uA} 440 -95 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -160 0 0 {name=MPGX L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -190 0 0 {name=l143 lab=DX}
-C {lab_pin.sym} 1080 -160 0 0 {name=l144 lab=PDB}
-C {lab_pin.sym} 1120 -130 0 0 {name=l145 lab=GX}
-C {lab_pin.sym} 1120 -160 0 0 {name=l146 lab=VSS}
-T {isolates the M2X gate in power-down, opened by the loop bench} 1140 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=MGPDX L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -80 0 0 {name=l147 lab=GX}
-C {lab_pin.sym} 1080 -50 0 0 {name=l148 lab=PD}
-C {lab_pin.sym} 1120 -20 0 0 {name=l149 lab=VSS}
-C {lab_pin.sym} 1120 -50 0 0 {name=l150 lab=VSS}
-T {M2X off in power-down} 1140 -95 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -50 0 0 {name=MDPDX L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -80 0 0 {name=l151 lab=DX}
-C {lab_pin.sym} 1280 -50 0 0 {name=l152 lab=PD}
-C {lab_pin.sym} 1320 -20 0 0 {name=l153 lab=VSS}
-C {lab_pin.sym} 1320 -50 0 0 {name=l154 lab=VSS}
-T {DX defined in power-down} 1340 -95 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -160 0 0 {name=M2X L=1.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 -190 0 0 {name=l155 lab=XTAP}
-C {lab_pin.sym} 1280 -160 0 0 {name=l156 lab=GX}
-C {lab_pin.sym} 1320 -130 0 0 {name=l157 lab=VSS}
-C {lab_pin.sym} 1320 -160 0 0 {name=l158 lab=VSS}
-T {9.4 uA idle lets XTAP source the diode current} 1340 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -160 0 0 {name=CCX model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1520 -190 0 0 {name=l159 lab=DX}
-C {lab_pin.sym} 1520 -130 0 0 {name=l160 lab=VSS}
-T {0.2 pF dominant pole at DX} 1550 -205 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -50 0 0 {name=MPDX L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -80 0 0 {name=l161 lab=XTAP}
-C {lab_pin.sym} 1480 -50 0 0 {name=l162 lab=PD}
-C {lab_pin.sym} 1520 -20 0 0 {name=l163 lab=VSS}
-C {lab_pin.sym} 1520 -50 0 0 {name=l164 lab=VSS}
-T {XTAP to VSS in power-down} 1540 -95 0 0 0.15 0.15 {}
 T {start-up boost of the M2 gate} 0 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MBD1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l165 lab=VDDA}
@@ -391,12 +326,6 @@ C {lab_pin.sym} 600 1090 0 0 {name=l246 lab=VSS}
 C {capa.sym} 700 1060 0 0 {name=CwG m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 700 1030 0 0 {name=l247 lab=G}
 C {lab_pin.sym} 700 1090 0 0 {name=l248 lab=VSS}
-C {capa.sym} 800 1060 0 0 {name=CwDX m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1030 0 0 {name=l249 lab=DX}
-C {lab_pin.sym} 800 1090 0 0 {name=l250 lab=VSS}
-C {capa.sym} 900 1060 0 0 {name=CwGX m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 1030 0 0 {name=l251 lab=GX}
-C {lab_pin.sym} 900 1090 0 0 {name=l252 lab=VSS}
 C {capa.sym} 1000 1060 0 0 {name=CwP m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 1030 0 0 {name=l253 lab=P}
 C {lab_pin.sym} 1000 1090 0 0 {name=l254 lab=VSS}

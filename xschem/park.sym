@@ -18,7 +18,7 @@ B 5 -102.5 -62.5 -97.5 -57.5 {name=HXB dir=in}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=HVY dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=HVYB dir=in}
 B 5 97.5 -92.5 102.5 -87.5 {name=X dir=inout}
-B 5 97.5 -62.5 102.5 -57.5 {name=XTAP dir=inout}
+B 5 97.5 -62.5 102.5 -57.5 {name=VBP dir=in}
 B 5 97.5 -32.5 102.5 -27.5 {name=V2 dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=Y dir=inout}
 B 5 97.5 27.5 102.5 32.5 {name=MID dir=inout}
@@ -40,7 +40,7 @@ T {HXB} -75 -66 0 0 0.15 0.15 {}
 T {HVY} -75 -36 0 0 0.15 0.15 {}
 T {HVYB} -75 -6 0 0 0.15 0.15 {}
 T {X} 65 -96 0 0 0.15 0.15 {}
-T {XTAP} 45 -66 0 0 0.15 0.15 {}
+T {VBP} 45 -66 0 0 0.15 0.15 {}
 T {V2} 60 -36 0 0 0.15 0.15 {}
 T {Y} 65 -6 0 0 0.15 0.15 {}
 T {MID} 55 24 0 0 0.15 0.15 {}

@@ -1,0 +1,98 @@
+HESCRO datasheet
+================
+
+HESCRO is a chaotic entropy source for SKY130. A Chua oscillator runs around a buffered mid-rail
+MID, and a StrongARM comparator samples its small-capacitor node X against MID on every rising
+edge of CLK into one raw bit on RAW. The core's every transconductance is set by one constant-gm
+bias whose resistor Rb is the same res_high_po unit as the coupling resistor R, so the shape of the
+attractor follows the ratio R/Rb rather than the corner.
+
+Every figure below comes from ngspice runs of the schematic netlists. No part of the macro is drawn
+or extracted yet, and the health test is not built, so VALID and HEALTH_FAIL are held low.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - VDDD
+     - supply
+     - logic supply, 1.62 to 1.98 V, equal to VDDA in every bench
+   * - VSS
+     - ground
+     - common ground
+   * - CLK
+     - input
+     - 2 MHz sample clock; the comparator decides on the rising edge
+   * - PD_N
+     - input
+     - power-down, active low
+   * - RAW
+     - output
+     - raw bit, one a clock, held by an SR latch
+   * - HEALTH_FAIL
+     - output
+     - held low until the health test is built
+   * - VALID
+     - output
+     - held low until the health test is built
+
+Operation
+---------
+
+With PD_N low every bias is off, the clock is stopped inside clkbuf, MID is pulled to VSS, and V2
+and Y are switched to MID. X follows V2 through R. No current flows through R or the mid-rail
+divider.
+
+When PD_N rises, the bias and the mid-rail buffer start at once and MID settles within 2% in about
+0.2 us. V2 and Y stay on MID until HVY falls on a rising CK edge, 0.6 to 1.0 us after the release
+depending on the phase of CLK. X is held above MID by a current into R, with the Chua diode switched
+off, until HX falls on the next falling CK edge. The core then grows out of the unstable origin into
+both scrolls. A power-on latch in pdctl holds the power-down state while VDDA rises, whatever the
+level of PD_N.
+
+.. image:: wakeup.png
+
+The comparator samples X against MID on the rising edge of CK, and the SR latch holds the decision
+on RAW until the next edge. The ones fraction follows the core's asymmetry, not the comparator's
+offset.
+
+.. image:: x_v2_tt.png
+
+Results
+-------
+
+The rows of the specification, with their figures at each corner, are in the results table of the
+README. The block benches give the figures below, from ``signoff sim`` of each bench at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block figure
+     - Bench
+     - tt
+     - ss
+     - ff
+   * - bias unit current (uA)
+     - bias
+     - 12.9
+     - 8.7
+     - 19.6
+   * - c = gm Rb
+     - bias
+     - 0.965
+     - 0.923
+     - 0.978
+   * - ota gm (uS)
+     - ota
+     - 182
+     - 150
+     - 208

@@ -1,0 +1,101 @@
+Design notes
+============
+
+Each note below is a failure met while the first-cut macro was brought up, with its cause and the
+fix that stands in the sources. Figures come from ngspice runs of the schematic netlists through
+``signoff sim``, unless a note says otherwise.
+
+Diode ports swapped by the symbol
+---------------------------------
+
+The first core oscillated as a plain LC tank near 10 MHz and never reached a scroll. The diode's
+symbol listed its pins in another order than the ports of the subcircuit, and xschem writes the
+``.subckt`` line in the order of the symbol's pins, so X and MID were exchanged at the upper level.
+Every symbol now lists its pins in the order of the ports that the upper levels use.
+
+Multi-finger lvt devices
+------------------------
+
+``nfet_01v8_lvt`` with ``nf`` above 1 in some width bins stopped ngspice with a negative ``Pclm``.
+The lvt pairs and mirrors are built from the bias unit (W = 8, L = 1, nf = 2) or from single-finger
+devices repeated as instances.
+
+Gyrator mirror lag
+------------------
+
+With CL alone at Y, the lag of the OTAs' current mirrors left a negative conductance across C2, and
+C2 with the inductor oscillated by itself. A res_high_po resistor Rz in series with CL adds
+Rz gm_a gm_b across C2 and cancels it. Rz is 1.5 kOhm (W = 1, L = 3.5). The gyrator bench measures
+the remaining g_p R at -0.20 (tt), -0.09 (ss) and -0.22 (ff), which is still outside the loss budget
+of 0.01 and stands in the pending list.
+
+Y coupling into MID
+-------------------
+
+The six ota_b pairs take MID at their reference gates. Y couples through their gate capacitance
+into MID, and the follower's resistive output impedance turned this into a g_p R of -1.1. The OTA
+reference gates now take MIDG, MID filtered by four res_high_po units and a 40 um by 40 um MIM
+capacitor.
+
+Diode centre from ratioed mirrors
+---------------------------------
+
+Mirrors with non-unit width ratios put the diode's centre 6.3 mV off MID at tt. The mirrors are now
+built of repeated unit devices (five and nine units), and the centre is 1.5 mV (tt), 0.4 mV (ss)
+and 2.2 mV (ff) in the diode_iv bench.
+
+ota_a offset over the corners
+-----------------------------
+
+A five-transistor ota_a had a systematic offset of +3.1 mV at ss and -3.9 mV at ff, and the ones
+fraction at ss was 0.78. A Vsg-matched mirror, a self-cascode mirror and an L = 2 input pair were
+tried. The first two did not move the offset, and the third dropped beta to 10. ota_a is now
+otasym, a replica of the diode's input stage and mirrors, so its offset follows the diode's centre
+and the core asymmetry stays near zero at every corner. The ones fraction is 0.55 (tt), 0.66 (ss)
+and 0.42 (ff) in the bits bench.
+
+Beta at the edge of the window
+------------------------------
+
+With CL of 27.5 um by 27.5 um, beta was near 13 and the core stayed in one scroll at tt. CL is now
+18.4 um by 18.4 um (about 0.7 pF), for beta of 17.3 (tt), 14.5 (ss) and 17.8 (ff) in the gyrator
+bench.
+
+Forced V2 in the gyrator bench
+------------------------------
+
+The first gyrator bench held V2 at a fixed voltage, so ota_a's offset drove ota_b to its limits and
+the measured L was wrong. This was a bench fault. V2 now finds its own operating point through R to
+a copy of MID, as it does through X in the core.
+
+Power-down current through lvt devices
+--------------------------------------
+
+At ff the core drew 0.46 uA in power-down through single lvt devices between the supply and
+ground. Every such path now passes a standard-Vt header or footer switch that is off in
+power-down.
+
+X held against the diode
+------------------------
+
+While X was held at XTAP through the park switch, the diode's negative conductance against the
+follower's rising output impedance made X oscillate during the hold at every corner. At ff the
+release then led into the large periodic orbit (outer swing 0.74 V). The diode's output stage is
+now switched off by HX for as long as X is held, so it starts only at the let-go.
+
+Release timing on a coarse time step
+------------------------------------
+
+The first pdctl masked the first CK edge with a 20 ns MIM delay, and with a 1 ns step ceiling HVY
+fell a clock period early. The clock is now gated by a latched enable that changes only while CLK
+is low, so CK has no runt pulse, and HVY and HX are set by three flops on two non-overlapping
+phases. At ff and 125 C the gap between the phases was 0.25 ns, and with a 1 ns step ceiling HX fell
+together with HVY in the wakeup bench. The gap inverters are now L = 4 devices into 50 fF, which
+holds the gap above 2 ns.
+
+Slow mid-rail settling
+----------------------
+
+The first mid-rail buffer took 473 ns (tt) and 762 ns (ss) to bring MID within 2%. A start-up boost
+that charges MID until the follower takes over brought this to 80 ns (tt), 103 ns (ss) and 108 ns
+(ff) in the midbuf bench.

@@ -1,0 +1,75 @@
+"""Datasheet plots from bench waveforms"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from model import waveform
+
+SETTLED_AFTER = 11.1e-6
+SHOWN = 8e-6
+
+
+def _save(figure, axes, target, title):
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
+def phase(folder, target, title):
+    """X - MID against V2 - MID from the phase.txt of a bits run."""
+    columns = waveform.read(Path(folder) / "phase.txt", ["x", "v2", "mid"])
+    time = columns["time"]
+    keep = (time >= SETTLED_AFTER) & (time <= SETTLED_AFTER + SHOWN)
+    x = columns["x"][keep] - columns["mid"][keep]
+    v2 = columns["v2"][keep] - columns["mid"][keep]
+
+    # draw 8 us of the trajectory thin, so that both scrolls stay visible
+    figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
+    axes.plot(x * 1e3, v2 * 1e3, linewidth=0.4, color="tab:blue")
+    axes.set_xlabel("X - MID (mV)")
+    axes.set_ylabel("V2 - MID (mV)")
+    _save(figure, axes, target, title)
+
+
+def wakeup(folders, target, title):
+    """X - MID after the first release, one trace for each wakeup run folder."""
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for folder in folders:
+        columns = waveform.read(Path(folder) / "wakeup.txt", ["x", "mid", "pd_n"])
+        time = columns["time"]
+        release = waveform.rising_edges(time, columns["pd_n"], np.max(columns["pd_n"]) / 2)
+        if len(release) == 0:
+            raise SystemExit(f"{folder}: PD_N never rises")
+        keep = (time >= release[0]) & (time <= release[0] + 2e-6)
+        shown = (time[keep] - release[0]) * 1e6
+        axes.plot(shown, (columns["x"][keep] - columns["mid"][keep]) * 1e3, linewidth=0.6,
+                  label=Path(folder).name)
+    swing = waveform.OUTER_SWING_V / 2 * 1e3
+    for level in (swing, -swing):
+        axes.axhline(level, color="gray", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("time after PD_N release (us)")
+    axes.set_ylabel("X - MID (mV)")
+    axes.legend(fontsize=8)
+    _save(figure, axes, target, title)
+
+
+def main():
+    if len(sys.argv) < 5 or sys.argv[1] not in ("phase", "wakeup"):
+        raise SystemExit("usage: python -m model.plots phase|wakeup OUTPUT_PNG TITLE RUN_FOLDER...")
+    kind, target, title, folders = sys.argv[1], Path(sys.argv[2]), sys.argv[3], sys.argv[4:]
+    if kind == "phase":
+        phase(folders[0], target, title)
+    else:
+        wakeup(folders, target, title)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+# HESCRO
+
+HESCRO is a power-gated chaotic entropy-source macro in SKY130 for the security block of an
+automotive microcontroller. A Chua oscillator runs around a buffered mid-rail: a cubic-like Chua
+diode, a res_high_po coupling resistor, two MIM tank capacitors and a gyrator-C inductor. A
+StrongARM comparator samples the small-capacitor node X against the mid-rail MID on every rising
+edge of the 2 MHz clock, and a latch holds the raw bit on RAW. From the release of PD_N the core
+reaches chaos in both scrolls within 2 us.
+
+Every analog block is built from transistors of the kit, and the macro runs in ngspice at the
+typical, slow and fast corners. The health test that gates VALID is not built yet, so VALID and
+HEALTH_FAIL are held low.
+
+```
+ PD_N, CLK -> pdctl --PD, HVY, HX--> every block
+                 +------+  IB   +-------+             R (res_high_po)
+ VDDA ---------->| bias |------>| diode |---- X -----/\/\/\----- V2 ----+
+                 | Rb   |--+    +-------+     |                  |      |
+                 +------+  | IB     |MID      C1                 C2   gyrator:
+                           +----> ota_a, ota_b|                  |    ota_a (V2-MID) -> Y, Rz, CL
+ VDDA/2 -> midbuf ---MID---> diode, ota_a, ota_b, strongarm     VSS   ota_b (MID-Y) -> V2
+ CLK -> clkbuf -> CK -> strongarm (X against MID) -> SR latch -> RAW
+```
+
+## Results
+
+Figures of the schematic netlists (no layout is extracted yet) from one whole run of
+`signoff run signoff/hescro.toml`. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
+resistance and capacitance) and ff (1.98 V, 125 C, low resistance and capacitance).
+
+| row | bench | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| wake-up (us) | wakeup | at most 2 | 1.41 | 1.47 | 1.50 | met, schematic |
+| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.547 | 0.516 | 0.719 | missed at ff, schematic |
+| scroll changes, 64 samples | bits | at least 64 at tt | 300 | | | met, schematic |
+| dwell spread (dwell_cv) | bits | at least 0.3 | 0.436 | 0.486 | 0.461 | met, schematic |
+| Ga R | diode_iv | -1.96 to -1.30 | -1.606 | -1.429 | -1.688 | met, schematic |
+| Ga R at typical | diode_iv | -1.73 to -1.57 | -1.606 | | | met, schematic |
+| diode centre, 3 sigma of 40 mismatch runs (mV) | diode_iv | at most 30 | 17.2 | | | met, schematic |
+| active supply current (mA) | bits | at most 1.0 at tt | 0.345 | | | met, schematic |
+| power-down supply current (uA) | pd | at most 1 at ff | | | 0.741 | met, schematic |
+| mid-rail buffer phase margin (deg) | midbuf | at least 55 | 71.9 | 88.0 | 61.9 | met, schematic |
+| bias start-up (ns) | bias_start | at most 1000 | 77 | 104 | 64 | met, schematic |
+
+The rows of the model, the health test and its flow are not measured yet. Every row or part that is
+not met or not built stands in `signoff/pending` with its reason.
+
+![X against V2 at tt](doc/x_v2_tt.png)
+
+## Commands
+
+Run the whole macro at typical and draw X against V2 (doc/x_v2_tt.png):
+
+```
+make macro
+```
+
+Run the tests (pytest for the measurement code, then the whole sign-off of every configuration in
+signoff/), as `.ci/run` does:
+
+```
+make test
+```
+
+A whole sign-off run takes about 15 minutes on 8 cores. While you work on one bench, run it alone
+at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
+first on PATH.
+
+## Tools
+
+The project needs these tools on PATH:
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
+| xschem | netlists the leaf cells |
+| ngspice | simulates the benches |
+| python3 | measurement code, in a virtual environment built from requirements.txt |
+
+The sky130A kit must lie under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the
+macro is not signed off.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells (schematics and symbols) and xschemrc |
+| spice/ | upper levels: gyrator, nrcore, core and the top level hescro |
+| benches/ | ngspice testbenches |
+| model/ | measurement code for the bench results |
+| tests/ | pytest tests of the measurement code |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| doc/ | datasheet, design notes, design review and plots |
