@@ -3,13 +3,13 @@ bias start-up from PD_N release and from a slow supply ramp
 .param t162={10u*min(1.62, vdd)/vdd}
 vmark t162 0 {t162}
 
-* release case: supply up in 1 us, PD_N rises at 5 us
+* release case: supply up in 1 us, PD_N rises at 11 us, after the power-on count
 vdda vdda 0 pwl(0 0 1u {vdd})
-vpdn pdns 0 pwl(0 0 5u 0 5.002u {vdd})
+vpdn pdns 0 pwl(0 0 11u 0 11.002u {vdd})
 rpdn pdns pd_n 1k
 vclka clksa 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 rclka clksa clka 1k
-xctla vdda 0 pd_n cka pda pdba hxa hxba hvya hvyba pdctl
+xctla vdda 0 pd_n cka clka pda pdba hxa hxba hvya hvyba pdctl
 xclka vdda 0 clka pda cka clkbuf
 xbiasa vdda 0 pda pdba vbna vbpa bias
 
@@ -18,7 +18,7 @@ vddr vddr 0 pwl(0 0 10u {vdd})
 rpdnr vddr pd_nr 1k
 vclkr clksr 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 rclkr clksr clkr 1k
-xctlr vddr 0 pd_nr ckr pdr pdbr hxr hxbr hvyr hvybr pdctl
+xctlr vddr 0 pd_nr ckr clkr pdr pdbr hxr hxbr hvyr hvybr pdctl
 xclkr vddr 0 clkr pdr ckr clkbuf
 xbiasr vddr 0 pdr pdbr vbnr vbpr bias
 
@@ -46,15 +46,20 @@ xmr dmr vbnr 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.5
 
 .control
 set num_threads=1
-save v(t162) v(vddr) v(pdns) i(vma) i(vmr)
-tran 1n 13u 0 2n
+save v(t162) v(vddr) v(pdns) v(hvyr) i(vma) i(vmr)
+tran 1n 20u 0 1n
 
 * release case, from the PD_N edge
 let ia = i(vma)
 let last = length(ia) - 1
 let ifa = ia[last]
 let bada = abs(ia - ifa) gt 0.1*abs(ifa)
-let t_release_ns = (vecmax(time*bada) - 5.001u)*1e9
+let t_release_ns = (vecmax(time*bada) - 11.001u)*1e9
+
+* ramp case, V2 and Y held on MID until the power-on count ends after the ramp
+let half = v(vddr)[last]/2
+meas tran hvy_fall when v(hvyr)=$&half fall=1
+let t_hvy_ramp_us = (hvy_fall - 10u)*1e6
 
 * ramp case, from VDDA reaching 1.62 V or its final value
 let ir = i(vmr)
@@ -72,6 +77,7 @@ end
 let i_final_ua = ifa*1e6
 echo "t_release_ns = $&t_release_ns"
 echo "t_ramp_ns = $&t_ramp_ns"
+echo "t_hvy_ramp_us = $&t_hvy_ramp_us"
 echo "t_start_ns = $&t_start_ns"
 echo "i_final_ua = $&i_final_ua"
 .endc

@@ -5,14 +5,14 @@ HESCRO bits: whole macro, 64 samples at 2 MHz
 .include ../spice/gyrator.spice
 .include ../spice/hescro.spice
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies, up in 1 us so that the power-on latch and count start cleanly
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
 
-* PD_N released at 9.1 us, after the power-on count; CLK at 2 MHz, both through 1 kOhm with 2 ns edges
-vpdn pdn_src 0 pwl(0 0 9.1u 0 9.102u {vdd})
+* PD_N released at 10.1 us, after the power-on count; CLK at 2 MHz, both through 1 kOhm with 2 ns edges
+vpdn pdn_src 0 pwl(0 0 10.1u 0 10.102u {vdd})
 rpdn pdn_src pd_n 1k
-vclk clk_src 0 pulse(0 {vddd} 250n 2n 2n 248n 500n)
+vclk clk_src 0 pulse(0 {vddd} 1250n 2n 2n 248n 500n)
 rclk clk_src clk 1k
 
 * macro and its load
@@ -24,8 +24,8 @@ chf health_fail 0 5f
 .control
 set num_threads=1
 save v(xdut.x) v(xdut.v2) v(xdut.mid) v(raw) v(clk) v(pd_n) i(vdda)
-tran 1n 43.6u
-meas tran idd_avg avg i(vdda) from=11.25u to=43.25u
+tran 1n 44.6u
+meas tran idd_avg avg i(vdda) from=12.25u to=44.25u
 let idd_active_ma = -idd_avg * 1e3
 echo "idd_active_ma = $&idd_active_ma"
 linearize v(xdut.x) v(xdut.v2) v(xdut.mid) v(raw) v(clk) v(pd_n)

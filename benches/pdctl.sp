@@ -10,18 +10,19 @@ emid mid 0 vol='v(vdda)/2'
 vclk clks 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 rclk clks clk 1k
 
-* PD_N releases 10 ns after a rise, 10 ns after a fall, mid-high and mid-low, then a 50 ns low pulse
+* PD_N low through the power-on count, then releases 10 ns after a rise, 10 ns after a fall,
+* mid-high and mid-low, then a 50 ns low pulse
 vpdn pdns 0 pwl(0 0
-+ 4.26u 0 4.262u {vdd} 6.9u {vdd} 6.902u 0
-+ 7.51u 0 7.512u {vdd} 8.9u {vdd} 8.902u 0
-+ 9.375u 0 9.377u {vdd} 10.9u {vdd} 10.902u 0
-+ 11.625u 0 11.627u {vdd} 13.21u {vdd} 13.212u 0
-+ 13.26u 0 13.262u {vdd})
++ 12.26u 0 12.262u {vdd} 14.9u {vdd} 14.902u 0
++ 15.51u 0 15.512u {vdd} 16.9u {vdd} 16.902u 0
++ 17.375u 0 17.377u {vdd} 18.9u {vdd} 18.902u 0
++ 19.625u 0 19.627u {vdd} 21.21u {vdd} 21.212u 0
++ 21.26u 0 21.262u {vdd})
 rpdn pdns pd_n 1k
 
 * devices under test
 xclk vddc 0 clk pd ck clkbuf
-xctl vddc 0 pd_n ck pd pdb hx hxb hvy hvyb pdctl
+xctl vddc 0 pd_n ck clk pd pdb hx hxb hvy hvyb pdctl
 
 * loads: park gates and the StrongARM clocked devices
 xpark vdda 0 hx hxb hvy hvyb mid mid mid mid mid park
@@ -31,7 +32,7 @@ xsap2 vdda ck vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 
 
 .control
 set num_threads=1
-save v(pdns) v(hvy) v(hx) v(ck) i(vctl) v(vsup)
+save v(pdns) v(hvy) v(hx) v(ck) i(vctl) v(vsup) v(vddc) v(xctl.rdy)
 
 * results kept across both runs
 let runs = 0
@@ -48,7 +49,7 @@ let pulse_hx = 0
 
 * same deck at a 1 ns and a 0.1 ns step ceiling
 foreach step 1n 0.1n
-  tran $step 14.7u 0 $step
+  tran $step 22.7u 0 $step
   let half = v(vsup)[0]/2
   let low = v(vsup)[0]*0.1
   let high = v(vsup)[0]*0.9
@@ -66,16 +67,16 @@ foreach step 1n 0.1n
   let hx_pulse = -1
 
   * HVY and HX after each release
-  meas tran hvy_rise trig v(pdns) val=$&half td=4.2u rise=1 targ v(hvy) val=$&half td=4.2u fall=1
-  meas tran hx_rise trig v(pdns) val=$&half td=4.2u rise=1 targ v(hx) val=$&half td=4.2u fall=1
-  meas tran hvy_fall trig v(pdns) val=$&half td=7.4u rise=1 targ v(hvy) val=$&half td=7.4u fall=1
-  meas tran hx_fall trig v(pdns) val=$&half td=7.4u rise=1 targ v(hx) val=$&half td=7.4u fall=1
-  meas tran hvy_high trig v(pdns) val=$&half td=9.3u rise=1 targ v(hvy) val=$&half td=9.3u fall=1
-  meas tran hx_high trig v(pdns) val=$&half td=9.3u rise=1 targ v(hx) val=$&half td=9.3u fall=1
-  meas tran hvy_low trig v(pdns) val=$&half td=11.55u rise=1 targ v(hvy) val=$&half td=11.55u fall=1
-  meas tran hx_low trig v(pdns) val=$&half td=11.55u rise=1 targ v(hx) val=$&half td=11.55u fall=1
-  meas tran hvy_pulse trig v(pdns) val=$&half td=13.23u rise=1 targ v(hvy) val=$&half td=13.23u fall=1
-  meas tran hx_pulse trig v(pdns) val=$&half td=13.23u rise=1 targ v(hx) val=$&half td=13.23u fall=1
+  meas tran hvy_rise trig v(pdns) val=$&half td=12.2u rise=1 targ v(hvy) val=$&half td=12.2u fall=1
+  meas tran hx_rise trig v(pdns) val=$&half td=12.2u rise=1 targ v(hx) val=$&half td=12.2u fall=1
+  meas tran hvy_fall trig v(pdns) val=$&half td=15.4u rise=1 targ v(hvy) val=$&half td=15.4u fall=1
+  meas tran hx_fall trig v(pdns) val=$&half td=15.4u rise=1 targ v(hx) val=$&half td=15.4u fall=1
+  meas tran hvy_high trig v(pdns) val=$&half td=17.3u rise=1 targ v(hvy) val=$&half td=17.3u fall=1
+  meas tran hx_high trig v(pdns) val=$&half td=17.3u rise=1 targ v(hx) val=$&half td=17.3u fall=1
+  meas tran hvy_low trig v(pdns) val=$&half td=19.55u rise=1 targ v(hvy) val=$&half td=19.55u fall=1
+  meas tran hx_low trig v(pdns) val=$&half td=19.55u rise=1 targ v(hx) val=$&half td=19.55u fall=1
+  meas tran hvy_pulse trig v(pdns) val=$&half td=21.23u rise=1 targ v(hvy) val=$&half td=21.23u fall=1
+  meas tran hx_pulse trig v(pdns) val=$&half td=21.23u rise=1 targ v(hx) val=$&half td=21.23u fall=1
   compose hvy_times values $&hvy_rise $&hvy_fall $&hvy_high $&hvy_low
   compose hx_times values $&hx_rise $&hx_fall $&hx_high $&hx_low
   compose times values $&hvy_rise $&hvy_fall $&hvy_high $&hvy_low $&hvy_pulse $&hx_rise $&hx_fall $&hx_high $&hx_low $&hx_pulse
@@ -119,28 +120,33 @@ foreach step 1n 0.1n
   end
 end
 
+* power-on delay, from the supply at 90% to RDY
+meas tran ready trig v(vddc) val=$&high rise=1 targ v(xctl.rdy) val=$&half rise=1
+
 * outputs held during the pulse
 let hvy_parked = -1
 let hx_parked = -1
-meas tran hvy_parked find v(hvy) at=13.25u
-meas tran hx_parked find v(hx) at=13.25u
+meas tran hvy_parked find v(hvy) at=21.25u
+meas tran hx_parked find v(hx) at=21.25u
 
 * CK edges after release
 let ck_rise = -1
 let ck_fall = -1
-meas tran ck_rise trig v(ck) val=$&low td=5.5u rise=1 targ v(ck) val=$&high td=5.5u rise=1
-meas tran ck_fall trig v(ck) val=$&high td=5.5u fall=1 targ v(ck) val=$&low td=5.5u fall=1
+meas tran ck_rise trig v(ck) val=$&low td=13.5u rise=1 targ v(ck) val=$&high td=13.5u rise=1
+meas tran ck_fall trig v(ck) val=$&high td=13.5u fall=1 targ v(ck) val=$&low td=13.5u fall=1
 
 * supply current parked with CLK running, and running after release
 let ipd = 1
 let irun = 1
-meas tran ipd avg i(vctl) from=2u to=4u
-meas tran irun avg i(vctl) from=5.75u to=6.75u
+meas tran ipd avg i(vctl) from=10u to=12u
+meas tran irun avg i(vctl) from=13.75u to=14.75u
 
 let ck_rise_ps = ck_rise*1e12
 let ck_fall_ps = ck_fall*1e12
+let t_ready_us = ready*1e6
 let idd_pd_na = -ipd*1e9
 let idd_run_ua = -irun*1e6
+echo "t_ready_us = $&t_ready_us"
 echo "idd_pd_na = $&idd_pd_na"
 echo "idd_run_ua = $&idd_run_ua"
 echo "ck_rise_ps = $&ck_rise_ps"

@@ -25,9 +25,11 @@ chf health_fail 0 5f
 set num_threads=1
 save v(xdut.x) v(xdut.mid) v(vdda) v(xdut.pd) v(xdut.hx)
 tran 1n 28u
-let half = v(vdda)[length(v(vdda)) - 1] / 2
-meas tran t_pd when v(xdut.pd)=$&half fall=last
-meas tran t_hx when v(xdut.hx)=$&half fall=last
+* PD and HX against half the supply, which is still rising when PD falls
+let pd_rel = v(xdut.pd) - v(vdda) / 2
+let hx_rel = v(xdut.hx) - v(vdda) / 2
+meas tran t_pd when pd_rel=0 fall=last
+meas tran t_hx when hx_rel=0 fall=last
 let t_pd_us = t_pd * 1e6
 let t_hx_us = t_hx * 1e6
 echo "t_pd_us = $&t_pd_us"

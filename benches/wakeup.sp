@@ -5,15 +5,15 @@ HESCRO wakeup: whole macro from PD_N release
 .include ../spice/gyrator.spice
 .include ../spice/hescro.spice
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies, up in 1 us so that the power-on latch and count start cleanly
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
 
 * PD_N released after the power-on count, 10 ns after a rising CLK edge, the latest phase for
 * the release sequence, then pulsed low for 50 ns at the same phase
-vpdn pdn_src 0 pwl(0 0 9260n 0 9262n {vdd} 11260n {vdd} 11262n 0 11310n 0 11312n {vdd})
+vpdn pdn_src 0 pwl(0 0 10260n 0 10262n {vdd} 12260n {vdd} 12262n 0 12310n 0 12312n {vdd})
 rpdn pdn_src pd_n 1k
-vclk clk_src 0 pulse(0 {vddd} 250n 2n 2n 248n 500n)
+vclk clk_src 0 pulse(0 {vddd} 1250n 2n 2n 248n 500n)
 rclk clk_src clk 1k
 
 * macro and its load
@@ -25,16 +25,16 @@ chf health_fail 0 5f
 .control
 set num_threads=1
 save v(xdut.x) v(xdut.mid) v(pd_n) v(xdut.hvy) v(xdut.hx) v(vdda)
-tran 1n 13.6u
-let half = v(vdda)[0] / 2
+tran 1n 14.6u
+let half = v(vdda)[length(v(vdda)) - 1] / 2
 meas tran t_hvy when v(xdut.hvy)=$&half fall=1
 meas tran t_hx when v(xdut.hx)=$&half fall=1
 meas tran t_hvy2 when v(xdut.hvy)=$&half fall=2
 meas tran t_hx2 when v(xdut.hx)=$&half fall=2
-let t_hvy_ns = (t_hvy - 9261n) * 1e9
-let t_hx_ns = (t_hx - 9261n) * 1e9
-let t_hvy_pulse_ns = (t_hvy2 - 11311n) * 1e9
-let t_hx_pulse_ns = (t_hx2 - 11311n) * 1e9
+let t_hvy_ns = (t_hvy - 10261n) * 1e9
+let t_hx_ns = (t_hx - 10261n) * 1e9
+let t_hvy_pulse_ns = (t_hvy2 - 12311n) * 1e9
+let t_hx_pulse_ns = (t_hx2 - 12311n) * 1e9
 echo "t_hvy_ns = $&t_hvy_ns"
 echo "t_hx_ns = $&t_hx_ns"
 echo "t_hvy_pulse_ns = $&t_hvy_pulse_ns"

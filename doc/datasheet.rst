@@ -52,11 +52,16 @@ and Y are switched to MID. X follows V2 through R. No current flows through R or
 divider.
 
 When PD_N rises, the bias and the mid-rail buffer start at once and MID settles within 2% in about
-0.2 us. V2 and Y stay on MID until HVY falls on a rising CK edge, 0.6 to 1.0 us after the release
-depending on the phase of CLK. X is held above MID by a current into R, with the Chua diode switched
-off, until HX falls on the next falling CK edge. The core then grows out of the unstable origin into
-both scrolls. A power-on latch in pdctl holds the power-down state while VDDA rises, whatever the
-level of PD_N.
+0.2 us. V2 and Y stay on MID until HVY falls on the second rising CK edge, 0.6 to 1.0 us after the
+release depending on the phase of CLK. Until then the Chua diode is switched off and a bias current
+into R holds X 25 to 56 mV above MID. X is let go two gate delays after V2 and Y, and the core grows
+out of the unstable origin into both scrolls.
+
+After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th rising
+CLK edge after the power-on latch lets go. CLK must therefore run for 8 us after the supplies are
+up before a release of PD_N takes effect. The blocks start with the power-on latch, so on a slow
+supply ramp with PD_N high the bias is already up when the ramp ends, and the core is released
+about 5 us later.
 
 .. image:: wakeup.png
 

@@ -78,10 +78,40 @@ power-down.
 X held against the diode
 ------------------------
 
-While X was held at XTAP through the park switch, the diode's negative conductance against the
-follower's rising output impedance made X oscillate during the hold at every corner. At ff the
-release then led into the large periodic orbit (outer swing 0.74 V). The diode's output stage is
+While X was held at a divider tap through the park switch, the diode's negative conductance against
+the tap follower's rising output impedance made X oscillate during the hold at every corner. At ff
+the release then led into the large periodic orbit (outer swing 0.74 V). The diode's output stage is
 now switched off by HX for as long as X is held, so it starts only at the let-go.
+
+X hold switch off at mid-rail
+-----------------------------
+
+At ss, 1.62 V and -40 C, the standard-Vt transmission gate from the tap to X was off with both
+terminals at mid-rail, so X sat 0.6 mV above MID instead of 25 mV. X is now held by a current of
+0.45 VBP units into R, switched by a PMOS whose source sits near VDDA, so it needs no mid-rail
+switch. The wakeup bench gives 37 mV (tt), 25 mV (ss) and 56 mV (ff) just before the let-go. The
+tap follower in the mid-rail buffer was removed with it. The V2 and Y switches are lvt devices now,
+which stay on at mid-rail. At full width they cut the buffer's phase margin in the hold to 55
+degrees at tt, so they are 0.42 um wide, which gives 66 degrees (tt) and 61 degrees (ff).
+
+Gyrator ringing between the two let-gos
+---------------------------------------
+
+X was let go 250 ns after V2 and Y. In that interval the diode was off, and at ff the gyrator's
+negative g_p R of -0.22 made C2 and the inductor ring up to 0.5 V, so the core started from a large
+state and fell into the periodic orbit (dwell_cv 0.04 in the bits bench). X is now let go two gate
+delays after V2 and Y, on the same CK edge, and the wake-up takes 1.17 us (tt), 1.23 us (ss) and
+1.46 us (ff) in the wakeup bench.
+
+Rz for the loss budget
+----------------------
+
+A longer Rz (2 kOhm, L = 4.5) brings g_p R to -0.01 (tt), +0.07 (ss) and -0.02 (ff) in the gyrator
+bench, inside or near the 0.01 budget. With it the core stayed in one scroll at ss and changed
+scroll only 28 times at tt in the bits bench. The negative g_p R left by the 1.5 kOhm Rz adds to the
+diode's drive, and the core's parameters are not in the middle of the chaotic window without it.
+Rz stays at 1.5 kOhm until the core's parameters are swept again with the measured losses, and the
+budget stays on the pending list.
 
 Release timing on a coarse time step
 ------------------------------------
@@ -92,6 +122,25 @@ is low, so CK has no runt pulse, and HVY and HX are set by three flops on two no
 phases. At ff and 125 C the gap between the phases was 0.25 ns, and with a 1 ns step ceiling HX fell
 together with HVY in the wakeup bench. The gap inverters are now L = 4 devices into 50 fF, which
 holds the gap above 2 ns.
+
+Start on a supply ramp
+----------------------
+
+With the supplies ramping from 0 to 1.8 V in 10 us and PD_N held high, the power-on latch let go
+near VDDA = 1.17 V, the release sequence ran while the supply was still rising, and the core locked
+into the periodic orbit (dwell_cv 0.06 in the ramp bench at tt). The release now waits for a
+power-on count: a twisted-ring counter clocked by CLK, cleared while the power-on latch holds,
+sets RDY on the 16th rising CLK edge, and V2, Y and X are held until then. The blocks themselves
+start with the power-on latch, so the bias start-up on a ramp is unchanged. CLK must therefore run
+for 8 us after power-up before the first release takes effect.
+
+Counter keeper fight
+--------------------
+
+The first counter copied the release flops, whose keeper gates were switched by the complement of
+their own phase. Each keeper then overlapped its input gate by an inverter delay, and a strong slave
+keeper overwrote the master through the opening gate, so the count stuck at 01111111. The keepers
+now close on the opposite phase, and the non-overlap gap separates them from the input gates.
 
 Slow mid-rail settling
 ----------------------

@@ -22,10 +22,11 @@ First review
      - Parking V2 and Y at VSS starts the core inside the basin of a stable periodic orbit around
        both scrolls, which passes wake-up, ones fraction and scroll count.
      - high
-     - In power-down X, V2 and Y are shorted to MID, which is pulled to VSS. On release V2 and Y
-       stay on MID until HVY falls on a rising CK edge 0.6 to 1.0 us later, with MID within 2%
-       after about 0.1 us. X is held at XTAP (20 to 60 mV above MID) with the diode off until HX
-       falls on the next falling edge (park, pdctl, nrcore).
+     - In power-down V2 and Y are switched to MID, which is pulled to VSS, and X follows V2
+       through R. On release V2 and Y stay on MID until HVY falls on the second rising CK edge,
+       0.6 to 1.0 us later, while MID settles within 2% in about 0.2 us. Until then the diode is
+       off and a bias current into R holds X 25 to 56 mV above MID. X is let go two gate delays
+       after V2 and Y (park, pdctl, nrcore).
      - bits (dwell_cv) and wakeup at every corner
    * - O2
      - OTA output conductance at g_o R of 0.03 on both OTAs leaves the core in one scroll.
@@ -110,10 +111,12 @@ it.
      - Supplies ramp up with PD_N high. Nothing resets the health test, and the core is never
        parked, so it may start while MID ramps and fall into the periodic orbit.
      - high
-     - pdctl holds a power-on latch that forces the power-down state until VDDA is up, and the
-       release sequence then runs as after PD_N. The health test is not built yet; its reset
-       must also come from this power-on state, and that part stays on the pending list.
-     - ramp bench (own rows ramp_wake and ramp_chaos), bias_start ramp case
+     - The ramp bench showed the case at tt: the power-on latch let go at 1.17 V and the core
+       locked into the periodic orbit (dwell_cv 0.06). pdctl now holds V2, Y and X until a
+       power-on count of 16 CLK edges after the power-on latch, so the release comes after a
+       10 us ramp has ended. The health test is not built yet, and its reset must also come from
+       this power-on state, so that part stays on the pending list.
+     - ramp bench (own row ramp_chaos), bias_start ramp case (t_hvy_ramp_us)
    * - 2
      - A lag td around the gyrator adds -td/L across C2, and lag in the diode adds to C1. The
        equations and sweeps of the plan hold neither.
@@ -121,7 +124,8 @@ it.
      - Rz in series with CL cancels the gyrator's lag, measured as g_p R by the gyrator bench at
        every corner. The diode's lag is part of the C1 choice, and the core is judged by the bits
        bench on transistors. The remaining g_p R (-0.09 to -0.22) misses the 0.01 budget and is
-       pending. The model is not built yet, so neither lag is in it.
+       pending, because an Rz that meets it left the core in one scroll at ss. The model is not
+       built yet, so neither lag is in it.
      - gyrator, bits at every corner
    * - 3
      - The mid-rail buffer's phase margin is checked only with gates as its load, while during

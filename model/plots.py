@@ -11,7 +11,7 @@ import numpy as np
 
 from model import waveform
 
-SETTLED_AFTER = 11.1e-6
+SETTLED_AFTER = 12.1e-6
 SHOWN = 8e-6
 
 

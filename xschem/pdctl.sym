@@ -15,6 +15,7 @@ B 5 -2.5 -142.5 2.5 -137.5 {name=VDDA dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=PD_N dir=in}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=CK dir=in}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=CLK dir=in}
 B 5 97.5 -92.5 102.5 -87.5 {name=PD dir=out}
 B 5 97.5 -62.5 102.5 -57.5 {name=PDB dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=HX dir=out}
@@ -25,6 +26,7 @@ L 7 0 -140 0 -120 {}
 L 7 0 120 0 140 {}
 L 7 -100 -90 -80 -90 {}
 L 7 -100 -60 -80 -60 {}
+L 7 -100 -30 -80 -30 {}
 L 7 80 -90 100 -90 {}
 L 7 80 -60 100 -60 {}
 L 7 80 -30 100 -30 {}
@@ -37,6 +39,7 @@ T {VDDA} 5 -115 0 0 0.15 0.15 {}
 T {VSS} 5 105 0 0 0.15 0.15 {}
 T {PD_N} -75 -96 0 0 0.15 0.15 {}
 T {CK} -75 -66 0 0 0.15 0.15 {}
+T {CLK} -75 -36 0 0 0.15 0.15 {}
 T {PD} 55 -96 0 0 0.15 0.15 {}
 T {PDB} 45 -66 0 0 0.15 0.15 {}
 T {HX} 55 -36 0 0 0.15 0.15 {}
