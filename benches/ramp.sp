@@ -24,7 +24,7 @@ chf health_fail 0 5f
 .control
 set num_threads=1
 save v(xdut.x) v(xdut.mid) v(vdda) v(xdut.pd) v(xdut.hx)
-tran 1n 28u
+tran 1n 32u
 * PD and HX against half the supply, which is still rising when PD falls
 let pd_rel = v(xdut.pd) - v(vdda) / 2
 let hx_rel = v(xdut.hx) - v(vdda) / 2

@@ -75,29 +75,118 @@ Results
 -------
 
 The rows of the specification, with their figures at each corner, are in the results table of the
-README. The block benches give the figures below, from ``signoff sim`` of each bench at each
-corner.
+README. The block benches give the figures below, from ``signoff sim`` of each bench at each corner
+on the schematic. The budget column is the plan's aim for the block, which is not a limit of the
+specification. Figures outside their budget stand in the pending list.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block figure
+   * - Figure
      - Bench
+     - Budget
      - tt
      - ss
      - ff
    * - bias unit current (uA)
      - bias
+     -
      - 12.9
      - 8.7
      - 19.6
    * - c = gm Rb
      - bias
+     - within 4% of tt
      - 0.965
      - 0.923
      - 0.978
    * - ota gm (uS)
      - ota
+     -
      - 182
      - 150
      - 208
+   * - ota input range, gm within 10% (mV)
+     - ota
+     - +-150
+     - +-50
+     - +-34
+     - +-74
+   * - ota output conductance (uS)
+     - ota
+     -
+     - 3.2
+     - 2.6
+     - 4.1
+   * - ota_a (otasym) offset (mV)
+     - ota
+     -
+     - 1.47
+     - 0.37
+     - 2.19
+   * - inductance L (uH)
+     - gyrator
+     -
+     - 4.7
+     - 7.6
+     - 3.3
+   * - beta
+     - gyrator
+     - near 16 to 17
+     - 17.3
+     - 14.5
+     - 17.8
+   * - gamma
+     - gyrator
+     - at most 0.02
+     - 0.037
+     - 0.035
+     - 0.042
+   * - g_p R
+     - gyrator
+     - at most 0.01
+     - -0.20
+     - -0.09
+     - -0.22
+   * - MID against VDDA/2 (mV)
+     - midbuf
+     - +-60
+     - 19
+     - 29
+     - -22
+   * - MID within 2% after release (ns)
+     - midbuf
+     -
+     - 198
+     - 121
+     - 158
+   * - buffer phase margin, run and hold (deg)
+     - midbuf
+     - at least 55
+     - 88, 66
+     - 88, 83
+     - 87, 61
+   * - buffer supply current (uA)
+     - midbuf
+     - 70
+     - 55
+     - 41
+     - 76
+   * - comparator systematic offset (mV)
+     - strongarm
+     -
+     - -0.03
+     - 0.98
+     - -1.28
+   * - comparator kickback on X (mV)
+     - strongarm
+     - below 10
+     - 9.1
+     - 7.2
+     - 10.4
+   * - comparator decision time (ns)
+     - strongarm
+     - 5
+     - 2.3
+     - 4.6
+     - 1.6

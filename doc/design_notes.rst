@@ -148,3 +148,26 @@ Slow mid-rail settling
 The first mid-rail buffer took 473 ns (tt) and 762 ns (ss) to bring MID within 2%. A start-up boost
 that charges MID until the follower takes over brought this to 80 ns (tt), 103 ns (ss) and 108 ns
 (ff) in the midbuf bench.
+
+Scroll occupancy bias
+---------------------
+
+In the bits bench X spends more time above MID than below at every corner: 0.56 (tt), 0.61 (ss)
+and 0.57 (ff) of the 32 us, with the ones fraction over 64 samples scattering by about 0.06 around
+that. Runs of the core alone, with an ideal MID and no comparator, give 0.51 (tt), 0.49 (ff) and
+0.57 (ss), each within about 0.02 from run to run. At tt the bias comes back with the real MID and
+the comparator together, most likely the comparator's kickback into the buffer's output impedance,
+since MID follows X by about 4 mV. At ss it lies in the core itself. The cause at ff is not found.
+
+Two changes were tried in scratch runs and not kept:
+
+- The diode's saturated output current is 3 to 4% (tt) and 6 to 8% (ss) larger on the positive
+  side, in part because M8 works at the low X with a high Vgs in 0.42 um units. Widening M7 and M8
+  to 2 um in the diode and otasym cut the mismatch to 0.7% at tt, but the occupancy moved to 0.54
+  (tt) and 0.60 (ss), and ota_a's offset moved by 1.7 mV.
+- A 3.2 pF MIM capacitor from MID to VSS halved the ripple on MID and moved the occupancy to 0.53
+  (tt) and 0.56 (ff).
+
+The ones fraction meets its limit in the sign-off run (0.59 to 0.63), but with the scatter of 64
+samples a run at ss or ff can land above 0.70, so the asymmetry stays on the pending list.
+

@@ -86,18 +86,36 @@ def sample_bits(time, raw, clock, threshold):
     return (raw[rising - 1] > threshold).astype(int)
 
 
-def wake_time(time, x, mid, outer_swing, release, settle=0.02):
+def moving_average(time, signal, span):
+    """Mean of signal over the preceding span of time at every point (shorter near the start)."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    _check(time, signal)
+    if not span > 0:
+        raise ValueError("span must be positive")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    start = np.maximum(time - span, time[0])
+    width = time - start
+    average = signal.copy()
+    inside = width > 0
+    average[inside] = (integral[inside] - np.interp(start[inside], time, integral)) / width[inside]
+    return average
+
+
+def wake_time(time, x, mid, outer_swing, release, settle=0.02, span=20e-9):
     """Time from release until x has left the band |x - mid| < outer_swing / 2 on both sides.
 
-    Exits count only once mid is within settle of its final value for good. Returns None when
-    x never leaves on both sides.
+    Exits count only once mid is within settle of its final value for good. The settling test
+    reads mid averaged over span, so that the comparator's kickback spikes of a few ns do not
+    count as mid moving, and takes the final value as the median of the last tenth of the run.
+    Returns None when x never leaves on both sides.
     """
     time, x, mid = (np.asarray(a, dtype=float) for a in (time, x, mid))
     _check(time, x, mid)
-    final = mid[-1]
+    smooth = moving_average(time, mid, span)
+    final = float(np.median(smooth[time >= time[0] + 0.9 * (time[-1] - time[0])]))
     if not final > 0:
         raise ValueError("mid has no final value above ground")
-    outside = np.abs(mid - final) > settle * final
+    outside = np.abs(smooth - final) > settle * final
     settled = time[np.flatnonzero(outside)[-1] + 1] if np.any(outside) else time[0]
     if settled >= time[-1]:
         return None

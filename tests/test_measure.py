@@ -115,6 +115,36 @@ def test_wake_time_ignores_exits_before_mid_settles():
     assert measure.wake_time(time, x, mid, 0.3, release=0.0) is None
 
 
+def test_wake_time_ignores_kickback_spikes():
+    # 2 ns spikes of 25 mV on MID at every 0.25 us, past 2% of 0.9 V, must not hold off the exits
+    time, x, mid = wake_signal(1, 1.0e-6, 1.6e-6)
+    spikes = ((time % 0.25e-6) < 2e-9) & (time > 0.5e-6)
+    mid = mid + 0.025 * spikes
+    x = x + 0.025 * spikes
+    assert measure.wake_time(time, x, mid, 0.3, release=0.2e-6) == pytest.approx(1.4e-6, abs=2e-9)
+
+
+def test_wake_time_late_mid_step_holds_off_exits():
+    # MID steps by 5% at 1.3 us and stays there: only exits after the step count
+    time, x, mid = wake_signal(1, 1.0e-6, 1.6e-6)
+    step = 0.045 * (time > 1.3e-6)
+    mid, x = mid + step, x + step
+    assert measure.wake_time(time, x, mid, 0.3, release=0.2e-6) is None
+
+
+def test_moving_average_known_answer():
+    time = np.linspace(0, 1e-6, 1001)
+    ramp = time / 1e-6
+    # the mean of a ramp over the preceding 0.1 us lags it by 0.05 us
+    average = measure.moving_average(time, ramp, 0.1e-6)
+    assert average[-1] == pytest.approx(0.95, abs=1e-6)
+    assert average[500] == pytest.approx(0.45, abs=1e-6)
+    # near the start the window is shorter
+    assert average[50] == pytest.approx(0.025, abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.moving_average(time, ramp, 0.0)
+
+
 def test_wake_time_one_side_only_is_none():
     time = np.linspace(0, 1e-6, 1001)
     mid = np.full_like(time, MID)
