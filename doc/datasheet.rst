@@ -52,16 +52,17 @@ and Y are switched to MID. X follows V2 through R. No current flows through R or
 divider.
 
 When PD_N rises, the bias and the mid-rail buffer start at once and MID settles within 2% in about
-0.2 us. V2 and Y stay on MID until HVY falls on the second rising CK edge, 0.6 to 1.0 us after the
-release depending on the phase of CLK. Until then the Chua diode is switched off and a bias current
-into R holds X 25 to 56 mV above MID. X is let go two gate delays after V2 and Y, and the core grows
+0.2 us. V2 and Y stay on MID until HVY falls on the first falling CK edge after a rising one, 0.25 to
+0.75 us after the release depending on the phase of CLK. Until then the Chua diode is switched off and a bias current
+into R holds X 22 to 56 mV above MID. X is let go about 6 ns after V2 and Y, and the core grows
 out of the unstable origin into both scrolls.
 
 After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th rising
 CLK edge after the power-on latch lets go. CLK must therefore run for 8 us after the supplies are
 up before a release of PD_N takes effect. The blocks start with the power-on latch, so on a slow
-supply ramp with PD_N high the bias is already up when the ramp ends, and the core is released
-about 5 us later.
+supply ramp with PD_N high the bias is already up when the ramp ends. The count starts when the
+power-on latch lets go, between 0.9 and 1.3 V, so the core is released 0.5 to 7 us after the end of
+a 10 us ramp (bias_start bench). A ramp much slower than that can still end after the release.
 
 .. image:: wakeup.png
 
@@ -75,8 +76,9 @@ Results
 -------
 
 The rows of the specification, with their figures at each corner, are in the results table of the
-README. The block benches give the figures below, from ``signoff sim`` of each bench at each corner
-on the schematic. The budget column is the plan's aim for the block, which is not a limit of the
+README. The block benches give the figures below on the schematic, from ``signoff sim`` of each
+bench at each corner, except the midbuf figures, which come from the same whole
+``signoff run signoff/hescro.toml`` as the README's table. The budget column is the plan's aim for the block, which is not a limit of the
 specification. Figures outside their budget stand in the pending list.
 
 .. list-table::

@@ -99,9 +99,9 @@ Gyrator ringing between the two let-gos
 
 X was let go 250 ns after V2 and Y. In that interval the diode was off, and at ff the gyrator's
 negative g_p R of -0.22 made C2 and the inductor ring up to 0.5 V, so the core started from a large
-state and fell into the periodic orbit (dwell_cv 0.04 in the bits bench). X is now let go two gate
-delays after V2 and Y, on the same CK edge, and the wake-up takes 1.17 us (tt), 1.23 us (ss) and
-1.46 us (ff) in the wakeup bench.
+state and fell into the periodic orbit (dwell_cv 0.04 in the bits bench). X is now let go 5 to
+10 ns after V2 and Y, through two inverters with an L = 4 stage into 50 fF, so the gyrator has no
+time to ring up.
 
 Rz for the loss budget
 ----------------------
@@ -152,9 +152,9 @@ that charges MID until the follower takes over brought this to 80 ns (tt), 103 n
 Scroll occupancy bias
 ---------------------
 
-In the bits bench X spends more time above MID than below at every corner: 0.56 (tt), 0.61 (ss)
-and 0.57 (ff) of the 32 us, with the ones fraction over 64 samples scattering by about 0.06 around
-that. Runs of the core alone, with an ideal MID and no comparator, give 0.51 (tt), 0.49 (ff) and
+In the bits bench of the sign-off run X spends more time above MID than below at every corner:
+0.53 (tt), 0.63 (ss) and 0.59 (ff) of the 32 us, with the ones fraction over 64 samples scattering
+by about 0.06 around that. Runs of the core alone, with an ideal MID and no comparator, give 0.51 (tt), 0.49 (ff) and
 0.57 (ss), each within about 0.02 from run to run. At tt the bias comes back with the real MID and
 the comparator together, most likely the comparator's kickback into the buffer's output impedance,
 since MID follows X by about 4 mV. At ss it lies in the core itself. The cause at ff is not found.
@@ -168,6 +168,25 @@ Two changes were tried in scratch runs and not kept:
 - A 3.2 pF MIM capacitor from MID to VSS halved the ripple on MID and moved the occupancy to 0.53
   (tt) and 0.56 (ff).
 
-The ones fraction meets its limit in the sign-off run (0.59 to 0.63), but with the scatter of 64
-samples a run at ss or ff can land above 0.70, so the asymmetry stays on the pending list.
+Earlier sign-off runs of slightly different netlists gave ones fractions from 0.52 to 0.72 at ff.
+The present one gives 0.703 at ff, just above the limit, and the row stays on the pending list with
+that figure until the asymmetry is found.
+
+Kickback spikes read as MID settling
+------------------------------------
+
+The wake-up time counts band exits only once MID is within 2% of its final value for good. The
+comparator kicks MID by 14 to 20 mV for 1 to 2 ns at every CLK edge, which is beyond 2% of 0.9 V,
+and the final value was taken from the last sample alone. A spike late in the run therefore moved
+the start of the count, and the pulse case at ff read 1.97 us where X had reached both scrolls
+after 0.81 us. The settling test now reads MID averaged over 20 ns and takes the final value as the
+median of the last tenth of the run, and a test with 25 mV spikes on MID guards it.
+
+First release edge
+------------------
+
+V2 and Y were let go on the second rising CK edge after the release, so 1 us of the 2 us wake-up
+went to waiting when PD_N rose just after an edge. The second release flop now takes the falling
+edge, so the release comes 0.25 to 0.75 us after PD_N, which is still later than MID settles
+(0.2 us at tt in the midbuf bench).
 

@@ -23,10 +23,10 @@ First review
        both scrolls, which passes wake-up, ones fraction and scroll count.
      - high
      - In power-down V2 and Y are switched to MID, which is pulled to VSS, and X follows V2
-       through R. On release V2 and Y stay on MID until HVY falls on the second rising CK edge,
-       0.6 to 1.0 us later, while MID settles within 2% in about 0.2 us. Until then the diode is
-       off and a bias current into R holds X 25 to 56 mV above MID. X is let go two gate delays
-       after V2 and Y (park, pdctl, nrcore).
+       through R. On release V2 and Y stay on MID until HVY falls on the first falling CK edge
+       after a rising one, 0.25 to 0.75 us later, while MID settles within 2% in about 0.2 us.
+       Until then the diode is off and a bias current into R holds X 22 to 56 mV above MID. X is
+       let go about 6 ns after V2 and Y (park, pdctl, nrcore).
      - bits (dwell_cv) and wakeup at every corner
    * - O2
      - OTA output conductance at g_o R of 0.03 on both OTAs leaves the core in one scroll.

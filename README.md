@@ -30,17 +30,18 @@ resistance and capacitance) and ff (1.98 V, 125 C, low resistance and capacitanc
 
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| wake-up (us) | wakeup | at most 2 | 1.41 | 1.47 | 1.50 | met, schematic |
-| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.547 | 0.516 | 0.719 | missed at ff, schematic |
-| scroll changes, 64 samples | bits | at least 64 at tt | 300 | | | met, schematic |
-| dwell spread (dwell_cv) | bits | at least 0.3 | 0.436 | 0.486 | 0.461 | met, schematic |
+| wake-up (us) | wakeup | at most 2 | 0.93 | 0.99 | 0.86 | met, schematic |
+| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.484 | 0.672 | 0.703 | missed at ff, schematic |
+| scroll changes, 64 samples | bits | at least 64 at tt | 296 | | | met, schematic |
+| dwell spread (dwell_cv) | bits | at least 0.3 | 0.526 | 0.542 | 0.513 | met, schematic |
 | Ga R | diode_iv | -1.96 to -1.30 | -1.606 | -1.429 | -1.688 | met, schematic |
 | Ga R at typical | diode_iv | -1.73 to -1.57 | -1.606 | | | met, schematic |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | diode_iv | at most 30 | 17.2 | | | met, schematic |
-| active supply current (mA) | bits | at most 1.0 at tt | 0.345 | | | met, schematic |
-| power-down supply current (uA) | pd | at most 1 at ff | | | 0.741 | met, schematic |
-| mid-rail buffer phase margin (deg) | midbuf | at least 55 | 71.9 | 88.0 | 61.9 | met, schematic |
-| bias start-up (ns) | bias_start | at most 1000 | 77 | 104 | 64 | met, schematic |
+| active supply current (mA) | bits | at most 1.0 at tt | 0.334 | | | met, schematic |
+| power-down supply current (uA) | pd | at most 1 at ff | | | 0.762 | met, schematic |
+| mid-rail buffer phase margin (deg) | midbuf | at least 55 | 66.4 | 83.2 | 61.1 | met, schematic |
+| bias start-up (ns) | bias_start | at most 1000 | 76 | 104 | 64 | met, schematic |
+| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.446 | 0.421 | 0.528 | met, schematic |
 
 The rows of the model, the health test and its flow are not measured yet. Every row or part that is
 not met or not built stands in `signoff/pending` with its reason.
@@ -62,7 +63,7 @@ signoff/), as `.ci/run` does:
 make test
 ```
 
-A whole sign-off run takes about 15 minutes on 8 cores. While you work on one bench, run it alone
+A whole sign-off run takes about 14 minutes on 8 cores. While you work on one bench, run it alone
 at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
 
