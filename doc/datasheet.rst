@@ -192,3 +192,28 @@ specification. Figures outside their budget stand in the pending list.
      - 2.3
      - 4.6
      - 1.6
+   * - release to HVY falling, over four CLK phases (ns)
+     - pdctl
+     -
+     - 383 to 748
+     - 387 to 753
+     - 382 to 747
+   * - HX falling after HVY (ns)
+     - pdctl
+     -
+     - 6.0
+     - 8.9
+     - 5.4
+   * - power-on count, supply up to RDY (us)
+     - pdctl
+     -
+     - 7.36
+     - 7.86
+     - 7.36
+   * - pdctl supply current, power-down with CLK running (nA)
+     - pdctl
+     -
+     - 0.47
+     - 0.34
+     - 31
+
