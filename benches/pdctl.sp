@@ -54,7 +54,7 @@ foreach step 1n 0.1n
   let low = v(vsup)[0]*0.1
   let high = v(vsup)[0]*0.9
 
-  * preset every measure so that a failed one reads as a fault
+  * preset every measure, so that a failed one cannot leave the other step's value
   let hvy_rise = -1
   let hvy_fall = -1
   let hvy_high = -1
@@ -124,20 +124,14 @@ end
 meas tran ready trig v(vddc) val=$&high rise=1 targ v(xctl.rdy) val=$&half rise=1
 
 * outputs held during the pulse
-let hvy_parked = -1
-let hx_parked = -1
 meas tran hvy_parked find v(hvy) at=21.25u
 meas tran hx_parked find v(hx) at=21.25u
 
 * CK edges after release
-let ck_rise = -1
-let ck_fall = -1
 meas tran ck_rise trig v(ck) val=$&low td=13.5u rise=1 targ v(ck) val=$&high td=13.5u rise=1
 meas tran ck_fall trig v(ck) val=$&high td=13.5u fall=1 targ v(ck) val=$&low td=13.5u fall=1
 
 * supply current parked with CLK running, and running after release
-let ipd = 1
-let irun = 1
 meas tran ipd avg i(vctl) from=10u to=12u
 meas tran irun avg i(vctl) from=13.75u to=14.75u
 
@@ -154,15 +148,9 @@ echo "ck_fall_ps = $&ck_fall_ps"
 
 * release figures, worst over phases and both steps
 setplot const
+* a failed release measure voids the run rather than printing a stand-in value
 if failed or runs lt 2
-  let hvy_late = -1
-  let hvy_early = -1
-  let hx_late = -1
-  let gap_short = -1
-  let gap_long = -1
-  let pulse_hvy = -1
-  let pulse_hx = -1
-  let skew = 1
+  echo "Error: a release measure failed or a step run is missing"
 end
 let t_hvy_ns = hvy_late*1e9
 let t_hvy_min_ns = hvy_early*1e9

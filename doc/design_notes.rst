@@ -118,10 +118,20 @@ Release timing on a coarse time step
 
 The first pdctl masked the first CK edge with a 20 ns MIM delay, and with a 1 ns step ceiling HVY
 fell a clock period early. The clock is now gated by a latched enable that changes only while CLK
-is low, so CK has no runt pulse, and HVY and HX are set by three flops on two non-overlapping
-phases. At ff and 125 C the gap between the phases was 0.25 ns, and with a 1 ns step ceiling HX fell
-together with HVY in the wakeup bench. The gap inverters are now L = 4 devices into 50 fF, which
-holds the gap above 2 ns.
+is low, so CK has no runt pulse, and HVY and HX are set by flops on two non-overlapping phases. At
+ff and 125 C the gap between the phases was 0.25 ns, and with a 1 ns step ceiling HX fell together
+with HVY in the wakeup bench. The gap inverters are now L = 4 devices into 50 fF, which holds the
+gap above 2 ns. The pdctl bench runs every release at a 1 ns and a 0.1 ns step ceiling and gives
+the worst difference (0.13 to 0.76 ns). With a 2 ns ceiling the release still failed at ff in the
+bias_start bench, so every bench that holds pdctl runs with a ceiling of 1 ns at most.
+
+Supply read at the start of a ramp
+----------------------------------
+
+Once the benches started from a supply ramp, the wakeup bench still took its threshold from the
+supply's first sample, which is 0 V. The HVY and HX times were then read at an undershoot below
+0 V, and the pulse case printed -1051 ns. This was a bench fault. The threshold is now half the
+final supply.
 
 Start on a supply ramp
 ----------------------

@@ -24,10 +24,11 @@ xb4 VDDA VSS PD PDB VBN MIDG Y V2 ota
 xb5 VDDA VSS PD PDB VBN MIDG Y V2 ota
 xb6 VDDA VSS PD PDB VBN MIDG Y V2 ota
 
-* CL: 18.4 x 18.4 um MIM, 0.7 pF, for beta near 20
+* CL: 18.4 x 18.4 um MIM, 0.7 pF, for beta of 14.5 to 17.8 over the corners
 xcl YC VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 mf=1
 
-* Rz in series with CL adds Rz gm_a gm_b across C2. About 1.5 kOhm cancels the negative
-* conductance that the OTAs' mirror lag leaves there, which alone makes C2 and L oscillate.
+* Rz in series with CL adds Rz gm_a gm_b across C2 against the negative conductance that the
+* OTAs' mirror lag leaves there, which alone makes C2 and L oscillate. 1.5 kOhm cancels most of
+* it and leaves g_p R near -0.2; the 2 kOhm that cancels it all left the core in one scroll at ss.
 xrz Y YC VSS sky130_fd_pr__res_high_po w=1 l=3.5
 .ends gyrator

@@ -2,9 +2,8 @@
 
 * R is four res_high_po segments, the same unit as the four of Rb inside bias, so that the two
 * can be interleaved segment by segment when drawn.
-* The diode's output stage stays off while X is held (HX high, also in power-down). Held through
-* the park switch against the follower at XTAP, whose output impedance rises with frequency, the
-* diode's negative conductance made X oscillate during the hold.
+* The diode stays off while X is held (HX high, also in power-down). Held against the diode's
+* negative conductance, X oscillated during the hold.
 .subckt nrcore VDDA VSS PD PDB HX HXB X V2 MID VBN VBP
 xbias VDDA VSS PD PDB VBN VBP bias
 xdiode VDDA VSS HX HXB VBN X MID diode

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Core park switches} 0 -420 0 0 0.5 0.5 {}
-T {0.45 of a VBP unit, 5.7 uA into R holds X 24 to 56 mV above MID over the corners} 300 -330 0 0 0.2 0.2 {}
+T {0.45 of a VBP unit, 5.7 uA into R holds X 22 to 56 mV above MID over the corners} 300 -330 0 0 0.2 0.2 {}
 T {passes the hold current, L 0.15 keeps the let-go kick into C1 small} 300 -300 0 0 0.2 0.2 {}
 T {V2 and Y to MID: lvt, on at mid-rail at ss and -40 C, small to keep the buffer margin in the hold} 300 -30 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=VDDA}
