@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists clean clean-netlists venv test pytest signoff macro plots
+.PHONY: all netlists clean clean-netlists venv test pytest signoff macro plots bits_mismatch crossings window
 
 all: netlists
 
@@ -50,7 +50,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # whole macro at typical, with the phase portrait of X against V2
-macro: netlists venv
+macro: netlists layout venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/hescro.toml bits --corner tt
 	$(PYTHON) -m model.plots phase doc/x_v2_tt.png "HESCRO core at tt, schematic (bits bench)" \
 	  build/signoff/hescro.sim.bits/spec/bits/tt
@@ -62,7 +62,44 @@ plots: venv
 	$(PYTHON) -m model.plots wakeup doc/wakeup.png "Wake-up, schematic (wakeup bench)" \
 	  $(RUN)/wakeup/tt $(RUN)/wakeup/ss $(RUN)/wakeup/ff
 
-signoff: netlists venv
+signoff: netlists layout venv
 	for config in $(CONFIGS); do \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# nrcore layout, drawn by Magic with the PDK's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: build/layout/nrcore.gds build/netlist/nrcore.spice
+
+build/layout/nrcore.gds: layout/nrcore.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
+# LVS reference: nrcore with the bias and diode subcircuits it instantiates
+build/netlist/nrcore.spice: spice/nrcore.spice build/netlist/bias.spice build/netlist/diode.spice
+	cat $^ > $@
+
+# Records outside CI: bits over mismatch seeds, crossings of the ranges, the chaotic window
+SIM = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim
+CROSSINGS := ss_cold,ss_hot,ff_hot_low,tt_rc_high,tt_rc_low
+
+bits_mismatch: netlists layout venv
+	$(SIM) sweeps/bits_mismatch.toml bits --corner tt --samples 10 -j $(JOBS) --out build/bits_mismatch
+	$(PYTHON) -m model.mismatch build/bits_mismatch/spec/bits doc/bits_mismatch.rst \
+	  "Raw bits over ten mismatch seeds at tt"
+
+crossings: netlists layout venv
+	$(SIM) sweeps/crossings.toml bias midbuf diode_iv ota gyrator strongarm pdctl bits --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings
+	$(PYTHON) -m model.record build/crossings/spec doc/crossings.rst "Figures at the crossings of the ranges"
+
+ALPHA ?= 10.7
+
+window: netlists layout venv
+	$(SIM) signoff/hescro.toml diode_iv gyrator --corner tt,ss,ff --samples 0 -j 6 --out build/window
+	$(PYTHON) -m model.window doc/window.png $(ALPHA) \
+	  $(foreach corner,tt ss ff,$(corner):build/window/spec/diode_iv/$(corner):build/window/spec/gyrator/$(corner))

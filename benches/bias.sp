@@ -6,8 +6,9 @@ vload vdda 0 pwl(0 0 1u {vdd})
 vpd pd 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 vpdb pdb 0 pwl(0 0 2u 0 2.002u {vdd})
 
-* device under test
-xbias vddb 0 pd pdb vbn vbp bias
+* device under test: the bias inside nrcore, with the diode held off and X, V2 and MID parked
+vpark park 0 {vdd/2}
+xbias vddb 0 pd pdb vddb 0 park park park vbn vbp nrcore
 
 * VBN load: a tail of two units into a diode PMOS, and gates of 16 units
 xtail1 tail vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -32,7 +33,7 @@ xrepu du gu 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58
 xrepd dd gd 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Rb replica at the voltage across Rb
-erb rtop 0 vol='v(xbias.nr)'
+erb rtop 0 vol='v(xbias.xbias.nr)'
 vir rtop rb0 0
 xrb1 rb0 rb1 0 sky130_fd_pr__res_high_po W=1 L=2.7
 xrb2 rb1 rb2 0 sky130_fd_pr__res_high_po W=1 L=2.7
@@ -41,14 +42,14 @@ xrb4 rb3 0 0 sky130_fd_pr__res_high_po W=1 L=2.7
 
 .control
 set num_threads=1
-save v(vbn) v(vbp) v(xbias.nr) i(vi0) i(viu) i(vid) i(vir) i(vbias)
+save v(vbn) v(vbp) v(xbias.xbias.nr) i(vi0) i(viu) i(vid) i(vir) i(vbias)
 tran 2n 6u
 
 * average over the last microsecond
 meas tran iu avg i(vi0) from=5u to=6u
 meas tran iup avg i(viu) from=5u to=6u
 meas tran idn avg i(vid) from=5u to=6u
-meas tran vr avg v(xbias.nr) from=5u to=6u
+meas tran vr avg v(xbias.xbias.nr) from=5u to=6u
 meas tran ir avg i(vir) from=5u to=6u
 meas tran vn avg v(vbn) from=5u to=6u
 meas tran vp avg v(vbp) from=5u to=6u

@@ -11,7 +11,8 @@ vclka clksa 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 rclka clksa clka 1k
 xctla vdda 0 pd_n cka clka pda pdba hxa hxba hvya hvyba pdctl
 xclka vdda 0 clka pda cka clkbuf
-xbiasa vdda 0 pda pdba vbna vbpa bias
+xbiasa vdda 0 pda pdba vdda 0 parka parka parka vbna vbpa nrcore
+epa parka 0 vol='v(vdda)/2'
 
 * ramp case: 10 us ramp from 0, PD_N tied to the supply
 vddr vddr 0 pwl(0 0 10u {vdd})
@@ -20,7 +21,8 @@ vclkr clksr 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
 rclkr clksr clkr 1k
 xctlr vddr 0 pd_nr ckr clkr pdr pdbr hxr hxbr hvyr hvybr pdctl
 xclkr vddr 0 clkr pdr ckr clkbuf
-xbiasr vddr 0 pdr pdbr vbnr vbpr bias
+xbiasr vddr 0 pdr pdbr vddr 0 parkr parkr parkr vbnr vbpr nrcore
+epr parkr 0 vol='v(vddr)/2'
 
 * loads on each copy: a tail of two units into a diode PMOS, gates of 16 units,
 * a PMOS unit into a diode unit, gates of four PMOS units, and the mirrored unit

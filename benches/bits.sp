@@ -1,7 +1,6 @@
 HESCRO bits: whole macro, 64 samples at 2 MHz
 
 .include ../spice/core.spice
-.include ../spice/nrcore.spice
 .include ../spice/gyrator.spice
 .include ../spice/hescro.spice
 
@@ -23,11 +22,20 @@ chf health_fail 0 5f
 
 .control
 set num_threads=1
-save v(xdut.x) v(xdut.v2) v(xdut.mid) v(raw) v(clk) v(pd_n) i(vdda)
+save v(xdut.x) v(xdut.v2) v(xdut.mid) v(xdut.xcore.ref) v(raw) v(clk) v(pd_n) i(vdda)
 tran 1n 44.6u
 meas tran idd_avg avg i(vdda) from=12.25u to=44.25u
 let idd_active_ma = -idd_avg * 1e3
 echo "idd_active_ma = $&idd_active_ma"
+
+* diode reference against MID where the samples start and end
+let ref_offset = v(xdut.xcore.ref) - v(xdut.mid)
+meas tran ref_start find ref_offset at=12.25u
+meas tran ref_end find ref_offset at=44.25u
+let ref_start_mv = ref_start * 1e3
+let ref_end_mv = ref_end * 1e3
+echo "ref_start_mv = $&ref_start_mv"
+echo "ref_end_mv = $&ref_end_mv"
 linearize v(xdut.x) v(xdut.v2) v(xdut.mid) v(raw) v(clk) v(pd_n)
 wrdata bits.txt v(xdut.x) v(xdut.mid) v(raw) v(clk) v(pd_n)
 

@@ -1,6 +1,5 @@
 HESCRO diode_iv: I-V of the Chua diode in nrcore, MID from the buffer
 
-.include ../spice/nrcore.spice
 
 * supplies and power-down released
 vdda vdda 0 {vdd}
@@ -29,8 +28,12 @@ meas dc v2r find v(v2) at=1.2
 let r_ohm = (1.2 - v2r) / ir
 let ga_r = -g_center * r_ohm
 let v_center_mv = (x_center - mid_center) * 1e3
+echo "r_ohm = $&r_ohm"
 echo "ga_r = $&ga_r"
 echo "v_center_mv = $&v_center_mv"
 meas dc i_peak_ua max idiode
+
+* I-V for the normalized core sweep
+wrdata diode_iv.txt idiode offset
 .endc
 .end

@@ -8,13 +8,13 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 * bias and mid-rail as in the core
-xb vdda 0 pd pdb vbn vbp bias
+xb vdda 0 pd pdb vdda 0 mid mid mid vbn vbp nrcore
 xmid vdda 0 pd pdb vbp mid midbuf
 
 * V2 finds its own operating point through R to a copy of MID, as it does through X in the core,
 * so that ota_a's offset does not drive ota_b into its limits. AC current is injected into V2 and
 * the current of R is taken away again.
-xg vdda 0 pd pdb vbn v2 y mid gyrator
+xg vdda 0 pd pdb vbn v2 y mid midg gyrator
 iac 0 v2 dc 0 ac 1
 xr1 v2 r1 0 sky130_fd_pr__res_high_po w=1 l=2.7
 xr2 r1 r2 0 sky130_fd_pr__res_high_po w=1 l=2.7

@@ -16,8 +16,8 @@ VHX HX 0 {vdd}
 VHXB HXB 0 0
 VCK CK 0 0
 
-* bias and buffer
-XBIAS VDDA 0 PD PDB VBN VBP bias
+* bias (inside nrcore, diode held off) and buffer
+XBIAS VDDA 0 PD PDB VDDA 0 XREF XREF XREF VBN VBP nrcore
 XDUT VDDM 0 PD PDBM VBP MID midbuf
 
 * core gates on MID: eight lvt pairs with unit tails
@@ -43,6 +43,14 @@ XRZ Y YC 0 sky130_fd_pr__res_high_po W=1 L=3.5 mult=1 m=1
 XCL YC 0 sky130_fd_pr__cap_mim_m3_1 W=18.4 L=18.4 MF=1 m=1
 XC1 X 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1 m=1
 XR X V2 0 sky130_fd_pr__res_high_po W=1 L=10.8 mult=1 m=1
+
+* the gyrator's filtered reference, and the servo's REF held on it
+XF1 MID F1 0 sky130_fd_pr__res_high_po W=1 L=2.7 mult=1 m=1
+XF2 F1 F2 0 sky130_fd_pr__res_high_po W=1 L=2.7 mult=1 m=1
+XF3 F2 F3 0 sky130_fd_pr__res_high_po W=1 L=2.7 mult=1 m=1
+XF4 F3 MIDG 0 sky130_fd_pr__res_high_po W=1 L=2.7 mult=1 m=1
+XCF MIDG 0 sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
+XSERVO VDDA 0 PD PDB HX HXB VBN X MIDG REF servo
 
 * loop breaks at the shunt gates
 LB XDUT.D XDUT.G 1e6

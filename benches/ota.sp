@@ -6,7 +6,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 * bias and mid-rail as in the core
-xb vdda 0 pd pdb vbn vbp bias
+xb vdda 0 pd pdb vdda 0 mid mid mid vbn vbp nrcore
 xmid vdda 0 pd pdb vbp mid midbuf
 
 * INP swept about MID, OUT held at MID, its current read

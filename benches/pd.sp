@@ -1,7 +1,6 @@
 HESCRO pd: analog supply current in power-down with CLK running
 
 .include ../spice/core.spice
-.include ../spice/nrcore.spice
 .include ../spice/gyrator.spice
 .include ../spice/hescro.spice
 

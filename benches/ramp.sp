@@ -1,7 +1,6 @@
 HESCRO ramp: whole macro through a supply ramp with PD_N high
 
 .include ../spice/core.spice
-.include ../spice/nrcore.spice
 .include ../spice/gyrator.spice
 .include ../spice/hescro.spice
 

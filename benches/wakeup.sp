@@ -1,7 +1,6 @@
 HESCRO wakeup: whole macro from PD_N release
 
 .include ../spice/core.spice
-.include ../spice/nrcore.spice
 .include ../spice/gyrator.spice
 .include ../spice/hescro.spice
 

@@ -40,6 +40,7 @@ def figures(columns, vdda, vddd):
         "ones_fraction": measure.ones_fraction(bits),
         "scroll_changes": len(changes),
         "dwell_cv": measure.dwell_cv(changes),
+        "above_mid": measure.time_above(time[window], x[window], mid[window]),
         "outer_swing_v": float(np.percentile(np.abs(x[window] - mid[window]), 99)),
     }
 

@@ -67,6 +67,18 @@ def dwell_cv(changes, minimum=16):
     return float(np.std(dwell) / np.mean(dwell))
 
 
+def time_above(time, x, mid):
+    """Share of the time for which x lies above mid, each interval taken at its midpoint."""
+    time, x, mid = (np.asarray(a, dtype=float) for a in (time, x, mid))
+    _check(time, x, mid)
+    step = np.diff(time)
+    if np.any(step <= 0):
+        raise ValueError("time must increase")
+    offset = x - mid
+    above = (offset[1:] + offset[:-1]) > 0
+    return float(np.sum(step[above]) / np.sum(step))
+
+
 def ones_fraction(bits):
     """Share of ones among the bits, which must be 0 or 1."""
     bits = np.asarray(bits)

@@ -1,6 +1,7 @@
-"""ngspice wrdata files"""
+"""ngspice wrdata files and bench logs"""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -46,3 +47,27 @@ def rising_edges(time, signal, threshold):
     t0, t1 = time[index - 1], time[index]
     s0, s1 = signal[index - 1], signal[index]
     return t0 + (threshold - s0) / (s1 - s0) * (t1 - t0)
+
+
+def figures_of(log):
+    """Every 'name = value' line of a bench log, as a dict."""
+    path = Path(log)
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SystemExit(f"{path}: {match.group(1)} is not a number")
+    return found
+
+
+def need(found, names, where):
+    """The named figures, or a failure naming the first one missing."""
+    for name in names:
+        if name not in found:
+            raise SystemExit(f"{where}: no figure {name}")
+    return [found[name] for name in names]

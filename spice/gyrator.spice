@@ -1,11 +1,11 @@
 * Gyrator-C inductor
 
 * L = CL / (gm_a gm_b) with ota_a from V2 - MID into Y, ota_b from MID - Y into V2
-.subckt gyrator VDDA VSS PD PDB VBN V2 Y MID
+.subckt gyrator VDDA VSS PD PDB VBN V2 Y MID MIDG
 
-* Filtered MID for the OTA reference inputs. Y couples into the reference through the six ota_b
-* pairs, and the follower's resistive output impedance turned that into -1.1 of g_p R; behind
-* 5 kOhm and 3.2 pF the coupling only scales gm_b.
+* Filtered MID for the OTA reference inputs and the diode's servo. Y couples into the reference
+* through the six ota_b pairs, and the follower's resistive output impedance turned that into -1.1
+* of g_p R; behind 5 kOhm and 3.2 pF the coupling only scales gm_b.
 xf1 MID f1 VSS sky130_fd_pr__res_high_po w=1 l=2.7
 xf2 f1 f2 VSS sky130_fd_pr__res_high_po w=1 l=2.7
 xf3 f2 f3 VSS sky130_fd_pr__res_high_po w=1 l=2.7

@@ -164,3 +164,40 @@ def test_band_exits_rejects_garbled(bad):
         time = time[::-1]
     with pytest.raises(ValueError):
         measure.band_exits(time, x, mid, 0.15)
+
+
+def test_time_above_known_duty():
+    # X above MID for 30% of each period
+    time = np.arange(0, 10e-6, 1e-9)
+    x = np.where((time % 1e-6) < 0.3e-6, 1.2, 0.6)
+    assert measure.time_above(time, x, np.full_like(time, 0.9)) == pytest.approx(0.3, abs=0.002)
+
+
+def test_time_above_swapped_sign():
+    time = np.arange(0, 10e-6, 1e-9)
+    x = np.where((time % 1e-6) < 0.3e-6, 0.6, 1.2)
+    assert measure.time_above(time, x, np.full_like(time, 0.9)) == pytest.approx(0.7, abs=0.002)
+
+
+def test_time_above_weights_by_time():
+    # 1000 dense samples below MID for 1.5 us, then 5 sparse ones above it for 2.5 us
+    time = np.concatenate((np.linspace(0, 1e-6, 1001), np.linspace(1.5e-6, 4e-6, 6)))
+    x = np.where(time <= 1e-6, 0.7, 1.1)
+    assert measure.time_above(time, x, np.full_like(time, 0.9)) == pytest.approx(0.625, abs=0.001)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "ragged", "backwards"])
+def test_time_above_rejects_garbled(bad):
+    time = np.linspace(0, 1e-6, 11)
+    x = np.full_like(time, 1.0)
+    mid = np.full_like(time, 0.9)
+    if bad == "nan":
+        x[3] = np.nan
+    elif bad == "short":
+        time, x, mid = time[:1], x[:1], mid[:1]
+    elif bad == "ragged":
+        mid = mid[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(ValueError):
+        measure.time_above(time, x, mid)

@@ -119,15 +119,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -50 0 0 {name=CST W=5 L=5 MF=1 model=cap_m
 C {lab_pin.sym} 100 -80 0 0 {name=l69 lab=VDDA}
 C {lab_pin.sym} 100 -20 0 0 {name=l70 lab=ST}
 T {50 fF, ST follows a ramp with PD low} 160 -95 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 -50 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 -80 0 0 {name=l71 lab=NR}
-C {lab_pin.sym} 520 -20 0 0 {name=l72 lab=VSS}
-T {wire, K sources to Rb} 580 -95 0 0 0.2 0.2 {}
-C {devices/capa.sym} 940 -50 0 0 {name=Cw2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 940 -80 0 0 {name=l73 lab=ST}
-C {lab_pin.sym} 940 -20 0 0 {name=l74 lab=VSS}
-T {wire} 1000 -95 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1360 -50 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1360 -80 0 0 {name=l75 lab=SU}
-C {lab_pin.sym} 1360 -20 0 0 {name=l76 lab=VSS}
-T {wire} 1420 -95 0 0 0.2 0.2 {}

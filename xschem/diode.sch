@@ -256,21 +256,5 @@ C {lab_pin.sym} -20 1900 0 0 {name=l182 lab=PD}
 C {lab_pin.sym} 20 1930 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 20 1900 0 0 {name=l184 lab=VSS}
 T {PD: M7, M8 off} 40 1940 0 0 0.15 0.15 {}
-C {capa.sym} 400 1900 0 0 {name=Cw1 m=1 value=4f}
-C {lab_pin.sym} 400 1870 0 0 {name=l185 lab=D1}
-C {lab_pin.sym} 400 1930 0 0 {name=l186 lab=VSS}
-T {wire} 440 1940 0 0 0.15 0.15 {}
-C {capa.sym} 800 1900 0 0 {name=Cw2 m=1 value=4f}
-C {lab_pin.sym} 800 1870 0 0 {name=l187 lab=D2}
-C {lab_pin.sym} 800 1930 0 0 {name=l188 lab=VSS}
-T {wire} 840 1940 0 0 0.15 0.15 {}
-C {capa.sym} 1200 1900 0 0 {name=Cw3 m=1 value=3f}
-C {lab_pin.sym} 1200 1870 0 0 {name=l189 lab=N7}
-C {lab_pin.sym} 1200 1930 0 0 {name=l190 lab=VSS}
-T {wire} 1240 1940 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1900 0 0 {name=Cw4 m=1 value=3f}
-C {lab_pin.sym} 1600 1870 0 0 {name=l191 lab=TAIL}
-C {lab_pin.sym} 1600 1930 0 0 {name=l192 lab=VSS}
-T {wire} 1640 1940 0 0 0.15 0.15 {}
 T {Output into X is m (I1 - I2): negative slope m gm inside the knee, m I_tail outside it.} 0 -170 0 0 0.2 0.2 {}
 T {Two off devices in series on every path in power-down: tail (VBN low) and a mirror held off.} 0 -150 0 0 0.2 0.2 {}

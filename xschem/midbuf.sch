@@ -188,9 +188,14 @@ C {lab_pin.sym} 1320 -390 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 1320 -420 0 0 {name=l116 lab=VSS}
 T {W/L 3/1.5 keeps gm2 low against the hold load} 1340 -465 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -420 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1520 -450 0 0 {name=l117 lab=D}
+C {lab_pin.sym} 1520 -450 0 0 {name=l117 lab=DC}
 C {lab_pin.sym} 1520 -390 0 0 {name=l118 lab=VSS}
 T {3.2 pF dominant pole at D} 1550 -465 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1720 -420 0 0 {name=RCC W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1720 -450 0 0 {name=l300 lab=D}
+C {lab_pin.sym} 1720 -390 0 0 {name=l301 lab=DC}
+C {lab_pin.sym} 1700 -420 0 0 {name=l302 lab=VSS}
+T {9 kOhm in series with CC: a zero near the 3 MHz crossover, for the C2, CL and MIDG loads in the hold} 1750 -465 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -310 0 0 {name=MPDM L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -340 0 0 {name=l119 lab=MID}
 C {lab_pin.sym} 1480 -310 0 0 {name=l120 lab=PD}
