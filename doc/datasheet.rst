@@ -7,8 +7,15 @@ edge of CLK into one raw bit on RAW. The core's every transconductance is set by
 bias whose resistor Rb is the same res_high_po unit as the coupling resistor R, so the shape of the
 attractor follows the ratio R/Rb rather than the corner.
 
-Every figure below comes from ngspice runs of the schematic netlists. No part of the macro is drawn
-or extracted yet, and the health test is not built, so VALID and HEALTH_FAIL are held low.
+The Chua diode's reference input is not MID but REF, which a slow servo moves until the mean of X
+sits on the mid-rail. The scroll occupancy, and so the ones fraction, then no longer follows the
+random offsets of the diode and of the inductor's transconductor.
+
+Unless a figure says otherwise, it comes from ngspice runs of the schematic netlists. The
+nonlinear-resistor core (nrcore: the bias, the Chua diode and R) is drawn, and its own figures are
+taken from its extracted netlist. The macro's benches still simulate nrcore's schematic, because
+with the extracted nrcore the core stays in one scroll at ss (see Known limitations). The health
+test is not built, so VALID and HEALTH_FAIL are held low.
 
 Pins
 ----
@@ -54,10 +61,10 @@ divider.
 When PD_N rises, the bias and the mid-rail buffer start at once and MID settles within 2% in about
 0.2 us. V2 and Y stay on MID until HVY falls on the first falling CK edge after a rising one, 0.25 to
 0.75 us after the release depending on the phase of CLK. Until then the Chua diode is switched off and a bias current
-into R holds X 22 to 56 mV above MID. X is let go about 6 ns after V2 and Y, and the core grows
+into R holds X 22 to 56 mV above MID. X is let go 6 to 9 ns after V2 and Y, and the core grows
 out of the unstable origin into both scrolls.
 
-After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th rising
+After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th falling
 CLK edge after the power-on latch lets go. CLK must therefore run for 8 us after the supplies are
 up before a release of PD_N takes effect. The blocks start with the power-on latch, so on a slow
 supply ramp with PD_N high the bias is already up when the ramp ends. The count starts when the
@@ -70,7 +77,29 @@ The comparator samples X against MID on the rising edge of CK, and the SR latch 
 on RAW until the next edge. The ones fraction follows the core's asymmetry, not the comparator's
 offset.
 
+While X is held, REF is switched to MIDG, the filtered mid-rail that the gyrator also takes as its
+reference, so every let-go starts with the diode centred on the inductor's reference. After the
+let-go the servo low-passes X (450 kOhm and 1 pF) and integrates its difference from MIDG with a
+10 nA transconductor into 1.6 pF, at most 6 mV/us. Over the 64 samples of the bits bench REF moves
+by a few millivolts at a typical die and by up to about 10 mV across mismatch samples (bits_mismatch
+record). The servo corrects an offset only while the core is chaotic. A die whose combined diode and
+inductor offset exceeds about 17 mV falls into the periodic orbit, and a core held in one scroll
+turns into a slow swing between the scrolls. The health test must watch REF for both cases.
+
 .. image:: x_v2_tt.png
+
+Layout
+------
+
+nrcore is drawn by layout/nrcore.tcl with the kit's Magic device generators. The diode pair and its
+tail, and the bias pair, sit in common-centroid rows with dummies at both ends. The 5-to-9 and 5-to-5
+mirrors are common-centroid rows with a middle dummy where the unit counts are odd. R's four
+res_high_po segments alternate with Rb's four, with a dummy segment at each end. Each row has its
+own guard ring, and every port is labelled on metal3. The block is 57.0 um by 112.1 um
+(6390 um2) and passes the kit's KLayout and Magic DRC decks and LVS in ``signoff run
+signoff/nrcore.toml``.
+
+.. image:: nrcore_layout.png
 
 Results
 -------
@@ -174,46 +203,79 @@ specification. Figures outside their budget stand in the pending list.
      - 55
      - 41
      - 76
-   * - comparator systematic offset (mV)
+   * - comparator systematic offset, 1.5 mV steps (mV)
      - strongarm
      -
-     - -0.03
-     - 0.98
-     - -1.28
+     - 0.75
+     - 0.75
+     - 2.25
+   * - comparator random offset, sigma of 30 samples (mV)
+     - strongarm
+     - at most 5
+     - 5.68
+     -
+     -
    * - comparator kickback on X (mV)
      - strongarm
      - below 10
-     - 9.1
-     - 7.2
-     - 10.4
+     - 7.0
+     - 5.9
+     - 8.1
+   * - comparator kick on MID (mV)
+     - strongarm
+     -
+     - 1.05
+     - 0.71
+     - 1.39
    * - comparator decision time (ns)
      - strongarm
      - 5
-     - 2.3
-     - 4.6
+     - 2.1
+     - 3.9
      - 1.6
    * - release to HVY falling, over four CLK phases (ns)
      - pdctl
      -
-     - 383 to 748
-     - 387 to 753
-     - 382 to 747
+     - 408 to 774
+     - 425 to 790
+     - 401 to 768
    * - HX falling after HVY (ns)
      - pdctl
-     -
-     - 6.0
-     - 8.9
-     - 5.4
-   * - power-on count, supply up to RDY (us)
+     - 5 to 10
+     - 7.2
+     - 8.3
+     - 6.4
+   * - release times at 5 ns against 0.1 ns step ceiling (ns)
      - pdctl
      -
-     - 7.36
-     - 7.86
-     - 7.36
+     - 1.11
+     - 3.24
+     - 1.88
+   * - power-on count, end of a 0.2 us supply ramp to RDY (us)
+     - pdctl
+     -
+     - 7.85
+     - 7.87
+     - 7.85
    * - pdctl supply current, power-down with CLK running (nA)
      - pdctl
      -
-     - 0.47
+     - 0.46
      - 0.34
-     - 31
+     - 5.5
 
+
+Known limitations
+-----------------
+
+- With nrcore's extracted netlist in place of its schematic, the core stays in one scroll at ss.
+  The macro's figures therefore come from nrcore's schematic, and nrcore's own figures (ga_r,
+  centre offset, area) from its extracted netlist.
+- At tt with high resistor and capacitor corners, 1.62 V and -40 C, the core falls into the periodic
+  orbit (dwell_cv 0.017). The other crossings of the ranges are chaotic (doc/crossings.rst).
+- The servo corrects a combined offset of the diode and ota_a only within about -21 to +17.5 mV.
+  Beyond that, and for a core held in one scroll, the raw bits can still pass simple statistics,
+  so the health test must watch REF.
+- The comparator's random offset is sigma 5.7 mV over 30 samples, above the 5 mV budget. It moves
+  the ones fraction little.
+- The health test is not built, so VALID and HEALTH_FAIL are held low.

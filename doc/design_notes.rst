@@ -100,8 +100,9 @@ Gyrator ringing between the two let-gos
 X was let go 250 ns after V2 and Y. In that interval the diode was off, and at ff the gyrator's
 negative g_p R of -0.22 made C2 and the inductor ring up to 0.5 V, so the core started from a large
 state and fell into the periodic orbit (dwell_cv 0.04 in the bits bench). X is now let go 5 to
-10 ns after V2 and Y, through two inverters with an L = 4 stage into 50 fF, so the gyrator has no
-time to ring up.
+10 ns after V2 and Y, so the gyrator has no time to ring up. HVY and HX are the two nodes of one RC
+ladder (48 kOhm res_high_po into a 7 um by 7 um MIM at each node) driven by one inverter, so HX
+can never lead HVY.
 
 Rz for the loss budget
 ----------------------
@@ -121,9 +122,45 @@ fell a clock period early. The clock is now gated by a latched enable that chang
 is low, so CK has no runt pulse, and HVY and HX are set by flops on two non-overlapping phases. At
 ff and 125 C the gap between the phases was 0.25 ns, and with a 1 ns step ceiling HX fell together
 with HVY in the wakeup bench. The gap inverters are now L = 4 devices into 50 fF, which holds the
-gap above 2 ns. The pdctl bench runs every release at a 1 ns and a 0.1 ns step ceiling and gives
-the worst difference (0.13 to 0.76 ns). With a 2 ns ceiling the release still failed at ff in the
-bias_start bench, so every bench that holds pdctl runs with a ceiling of 1 ns at most.
+gap above 2 ns. With a 2 ns ceiling the release still failed at ff in the bias_start bench, and a
+5 ns ceiling showed four more faults:
+
+- The slave keeper of a release flop stayed closed for an inverter delay after the slave opened
+  and drove the master back through the opening gate. A coarse step stretches that overlap to a
+  whole step, so Q1 came one period late. Keepers that close only in the other phase left the
+  latch nodes floating through the gap, and a floating slave flipped at tt. The keepers now close
+  whenever their input opens, with L = 4 inverters, so the input always wins and no node floats.
+- The phase gaps were shorter than a step. Each gap now comes from an L = 8 NMOS discharging a
+  100 fF MIM, with a fast PMOS for the other edge: 24 ns at ff, 29 ns at tt and 45 ns at ss.
+- On a supply ramp RDY rose about 2 ns after the rising CLK edge that the first release flop
+  samples, so the step decided whether the release came a period early or late. The power-on
+  counter now counts falling CLK edges, about 250 ns away from every rising CK edge.
+- HVY and HX were sub-ns inverter edges, and at a 5 ns ceiling the L = 4 HX delay read 10.4 ns
+  instead of 8.2 ns. Both now come from the RC ladder of the note above.
+
+The pdctl bench runs every release at 0.1, 1, 2 and 5 ns ceilings and counts every wrong release
+(release_errors, 0 at tt, ss, ff and the five crossings). The release times at 1, 2 and 5 ns lie
+within 0.84, 0.94 and 3.24 ns of the 0.1 ns run, because a coarse step lands the common start of
+HVY and HX anywhere within the step. HX minus HVY moves by at most 0.2 ns, and no outcome changes.
+Scratch copies of bias_start at ff with 2 and 5 ns ceilings released HVY within 1 ns of the 1 ns
+run. The whole-macro benches keep their 1 ns ceiling, which the comparator and the core need.
+
+Narrow hvt PMOS at ss
+---------------------
+
+pfet_01v8_hvt at W = 0.42 and L from 0.25 to 0.5 um falls into a model bin whose Pclm and Dsub are
+negative at ss, which ngspice's parameter check would refuse. With such devices pdctl read 71 nA in
+power-down at ss. Every hvt PMOS in pdctl is now at least 0.5 um wide, and the logic devices are
+L = 0.5 (except the four that CK drives), which also brought the power-down current at ff from
+31 nA to 5.5 nA.
+
+pdctl bench faults
+------------------
+
+With the counter on falling edges, the bench's 1 us supply ramp let the power-on latch go right on a
+falling CLK edge at ff, and the 5 ns run counted one edge fewer. The bench now ramps in 0.2 us. It
+also loaded HX with the park switch only, while the diode's 20 um header hangs on HX in the macro
+(7.1 ns against 8.4 ns of HX after HVY). The bench now carries the diode's switches.
 
 Supply read at the start of a ramp
 ----------------------------------
@@ -140,7 +177,7 @@ With the supplies ramping from 0 to 1.8 V in 10 us and PD_N held high, the power
 near VDDA = 1.17 V, the release sequence ran while the supply was still rising, and the core locked
 into the periodic orbit (dwell_cv 0.06 in the ramp bench at tt). The release now waits for a
 power-on count: a twisted-ring counter clocked by CLK, cleared while the power-on latch holds,
-sets RDY on the 16th rising CLK edge, and V2, Y and X are held until then. The blocks themselves
+sets RDY on the 16th falling CLK edge, and V2, Y and X are held until then. The blocks themselves
 start with the power-on latch, so the bias start-up on a ramp is unchanged. CLK must therefore run
 for 8 us after power-up before the first release takes effect.
 
@@ -150,7 +187,8 @@ Counter keeper fight
 The first counter copied the release flops, whose keeper gates were switched by the complement of
 their own phase. Each keeper then overlapped its input gate by an inverter delay, and a strong slave
 keeper overwrote the master through the opening gate, so the count stuck at 01111111. The keepers
-now close on the opposite phase, and the non-overlap gap separates them from the input gates.
+are now L = 4 inverters that close whenever their input opens, so the input always wins (see
+"Release timing on a coarse time step").
 
 Slow mid-rail settling
 ----------------------
@@ -159,28 +197,65 @@ The first mid-rail buffer took 473 ns (tt) and 762 ns (ss) to bring MID within 2
 that charges MID until the follower takes over brought this to 80 ns (tt), 103 ns (ss) and 108 ns
 (ff) in the midbuf bench.
 
-Scroll occupancy bias
----------------------
+Scroll occupancy against core offsets
+------------------------------------
 
-In the bits bench of the sign-off run X spends more time above MID than below at every corner:
-0.53 (tt), 0.63 (ss) and 0.59 (ff) of the 32 us, with the ones fraction over 64 samples scattering
-by about 0.06 around that. Runs of the core alone, with an ideal MID and no comparator, give 0.51 (tt), 0.49 (ff) and
-0.57 (ss), each within about 0.02 from run to run. At tt the bias comes back with the real MID and
-the comparator together, most likely the comparator's kickback into the buffer's output impedance,
-since MID follows X by about 4 mV. At ss it lies in the core itself. The cause at ff is not found.
+In the first sign-off run X spent 0.53 (tt), 0.63 (ss) and 0.59 (ff) of the bits run above MID,
+and five mismatch samples at tt gave ones fractions of 0.83, 0.08, 0.47, 0.48 and 0.23. The cause is
+in the core's equations. With the diode centred at Vd and the inductor holding V2 at Vl, the
+difference Vd - Vl acts as a DC current (Vd - Vl)/R into the tank and tilts the attractor towards
+one scroll. The normalized model (model/chua.py, tanh diode of Ga R -1.65, alpha 10, beta 16) gives
+an upper-scroll share of 0.64 at Vd - Vl = -0.02 Vk, 0.40 at +0.02 Vk and 0.19 at +0.05 Vk, so a few
+millivolts of random offset in the diode pair or in ota_a are enough, and the systematic causes (kickback into MID, the diode's unequal saturated currents,
+the nonlinear capacitance at X) add to it.
 
-Two changes were tried in scratch runs and not kept:
+The diode's reference input is therefore no longer MID but REF, set by the servo cell. It
+low-passes X through 450 kOhm and 1 pF and integrates XF - MIDG with a 10 nA OTA into 1.6 pF on
+REF. Raising the diode centre moves the origin towards the upper scroll and shortens the upper
+dwells, so the loop settles where the mean of X sits on MIDG, whatever tilted the attractor. In the
+same model the share above MID is 0.50 to 0.51 for diode offsets of 0 and 0.1 Vk once the servo
+runs. The servo can only pull the core back while it is chaotic. Beyond about 17 mV of offset the
+core without the servo falls into the periodic orbit, whose mean has the same sign as the offset,
+and the servo then drives REF further out (see the design review).
 
-- The diode's saturated output current is 3 to 4% (tt) and 6 to 8% (ss) larger on the positive
-  side, in part because M8 works at the low X with a high Vgs in 0.42 um units. Widening M7 and M8
-  to 2 um in the diode and otasym cut the mismatch to 0.7% at tt, but the occupancy moved to 0.54
-  (tt) and 0.60 (ss), and ota_a's offset moved by 1.7 mV.
-- A 3.2 pF MIM capacitor from MID to VSS halved the ripple on MID and moved the occupancy to 0.53
-  (tt) and 0.56 (ff).
+Servo input rectified the core's swing
+--------------------------------------
 
-Earlier sign-off runs of slightly different netlists gave ones fractions from 0.52 to 0.72 at ff.
-The present one gives 0.703 at ff, just above the limit, and the row stays on the pending list with
-that figure until the asymmetry is found.
+The first servo fed X straight to its input pair. At 10 nA the pair's tail node cannot follow a
+0.3 V swing at 30 MHz, so it rides near the peaks of X and the pair works as a peak detector. REF
+then rose by 6 mV in the bits run at tt while X sat below MID 68% of the time. The pair now sees X
+through RF (sixteen 28 kOhm res_high_po segments) and CF (1 pF), which leave about 4 mV of the core's
+swing and load X by 1.1% of 1/R.
+
+REF lagged MID at the release
+-----------------------------
+
+REF was held on MID through a 0.42 um switch while MID rose from VSS, and its 1.6 pF could not
+follow. At ss the let-go came with REF 69 mV below MID, X went into one scroll and then into the
+periodic orbit (outer swing 0.71 V). The hold switch is now 2 um wide and holds REF on MIDG, so REF
+shares the inductor's reference at every let-go. Held on MID directly, the wider switch cost the
+mid-rail buffer 4 to 6 degrees of phase margin in the hold state.
+
+MIDG load missing from the midbuf bench
+---------------------------------------
+
+The midbuf bench loaded MID with the core's gates, the comparator and the park switches, but not
+with the gyrator's MIDG filter (5 kOhm into 3.2 pF). With that load added, the hold-state phase
+margin at ff was 53.7 degrees, below the 55 degree row, which the bench had hidden. This was a bench
+fault. The bench now carries the filter and the servo, and the buffer has a 9 kOhm res_high_po
+(RCC) in series with its 3.2 pF compensation capacitor, which puts a zero near the 3 MHz crossover.
+The hold-state margin is 72 (ff) and 74 (tt) degrees in scratch runs of the bench, and the run-state
+margin 87 degrees.
+
+Servo mirror started from VDDA
+------------------------------
+
+In power-down a PMOS pulled the servo's mirror node NM to VDDA. After the release only the 5 to
+8 nA of the input device pulled it down through about 70 fF, so the mirror stayed off for 3 to
+5 us while the other side pulled REF down by 10 to 20 mV. At ss the bits run started with REF 15 mV
+low and X spent 0.56 of the time above MID. The same PMOS leaked 5 nA into NM at ff and 125 C. NM
+is now pulled to VSS in power-down by an L = 1 NMOS, and the diode-connected mirror device charges
+it at once on release.
 
 Kickback spikes read as MID settling
 ------------------------------------
@@ -199,4 +274,74 @@ V2 and Y were let go on the second rising CK edge after the release, so 1 us of 
 went to waiting when PD_N rose just after an edge. The second release flop now takes the falling
 edge, so the release comes 0.25 to 0.75 us after PD_N, which is still later than MID settles
 (0.2 us at tt in the midbuf bench).
+
+Comparator kickback on X and MID
+--------------------------------
+
+The comparator kicked X by 9.1 to 10.4 mV and MID by 14 to 20 mV at every CLK edge. The strong
+precharge gave the pair's channel charge back within 0.3 ns, the dummy devices that were meant to
+cancel it released their charge before the pair drew its own, and INN sat on MID directly. The
+cell now takes its reference from MIDF, MID behind 20 kOhm and 1 pF inside the cell. The precharge
+gates run on CKP, which a long-L NMOS lets fall slowly into a 0.1 pF MIM, the tail is weaker
+(W/L 0.5/0.5), and the dummies are driven from inverted copies of DP and DN, so their channel
+empties as the pair discharges. The strongarm bench gives a kick on X of 5.8 to 8.1 mV and on MID
+of 0.7 to 1.4 mV at tt, ss, ff and the five crossings. Two other tries were dropped: cutting the
+tail after the decision left the winning side floating, and at ff and 125 C leakage lifted it into
+the following inverter's crowbar (11.6 uA); an L = 4 precharge pushed DP and DN to 2.5 V through
+its own channel charge.
+
+Comparator decision read at the default tolerance
+-------------------------------------------------
+
+At tt_rc_low the strongarm bench stopped with "the measure traw found nothing". At ngspice's
+default reltol of 1e-3 the integration error in the first nanosecond of a decision is worth a few
+millivolts at the input, so the -5 mV edge came out 1 and RAW did not toggle when expected. This
+was a bench fault. The bench now runs at reltol 1e-4 and takes the decision time only where RAW
+toggled as expected. Note that the bits bench still runs at the default tolerance, so samples of X
+within a few millivolts of MID are decided with that error.
+
+Comparator decision time at ss and -40 C
+----------------------------------------
+
+With the slow precharge gate charged by a 1 um PMOS, the precharge stayed on into the evaluation
+and the decision took 5.17 ns at ss_cold. The PMOS is now 4 um wide, and the decision takes 4.35 ns
+there.
+
+Via2 enclosure in the layout
+----------------------------
+
+A metal2 wire ended 0.02 um past the via2 that takes the bias capacitor's bottom plate down, and
+both DRC decks flagged the enclosure (via2.5 and via2.4a). Every metal2 track in layout/nrcore.tcl
+now runs 0.3 um past its last via.
+
+Latch-up distance in the layout
+-------------------------------
+
+One p-tap ring around all five NMOS rows left n-diffusion in the middle rows more than 15 um from a
+tap (LU.2). Each row now has its own guard ring.
+
+Extracted core in the macro
+---------------------------
+
+With the extracted nrcore in place of its schematic, the whole macro keeps the double scroll at tt
+and ff for some tank values but stays in one scroll at ss (outer swing 0.21 V, at most one scroll
+change in 18 us) for every value tried. The schematic macro is chaotic at ss, but only just (106
+scroll changes against 274 at tt). The DC figures agree: ga_r is -1.4186 extracted against -1.4178
+on the schematic at ss. Scratch runs of the bits bench (30 us, the extracted netlist of
+``signoff/nrcore.toml``) tried three changes:
+
+1. C1 from 3 to 14 um square and CL from 14.5 to 21 um square. At tt the core is chaotic for C1 of
+   3 to 7 um with CL 16 to 18.4 um, periodic with a larger beta and in one scroll with a smaller
+   one. At ss every pair tried (C1 4, 5.5 and 7.7 um, CL 16 to 18.4 um) stays in one scroll.
+2. Mirror units of the diode at W/L 0.42/0.5 in place of 0.8/1 and 0.42/1, for a faster diode:
+   chaotic at ff (200 changes), weak at tt (37) and in one scroll at ss.
+3. ota_a degenerated by 6.25 kOhm between split tails at three times the current, which widens its
+   range to +-180 mV at ss with gm kept: gamma grows from 0.037 to 0.118, and the core stays in one
+   scroll at every corner. Longer mirrors that bring gamma back turn g_p R to -1 or below and give
+   the periodic orbit.
+
+A run of the extracted netlist with every extracted capacitor removed also stays in one scroll at
+ss, so the wiring is not the cause. At ss the one-scroll attractor lies beside the double scroll, and
+which one the release reaches turns on small differences. The macro's benches therefore simulate
+nrcore's schematic, and the extracted core stays on the pending list.
 

@@ -134,3 +134,126 @@ it.
      - The midbuf bench opens the loop in the run state and in the hold state, with V2 and Y on
        MID through the real park switches, and reports the worse margin as pm_deg.
      - midbuf (pm_run_deg, pm_hold_deg, pm_deg)
+
+Third review
+------------
+
+A review of the landed macro read its netlists, benches and waveforms and filed seven repairs.
+The servo that answers the third went through its own review by a reader who had only the
+specification, the plan and the change, and whose cases follow the repairs. Figures are from
+``signoff sim`` runs of the schematic macro unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - X spent 0.53 (tt), 0.63 (ss) and 0.59 (ff) of the bits run above MID, and the ones fraction
+       was 0.703 at ff.
+     - high
+     - Any DC asymmetry between the diode centre and the inductor's reference tilts the attractor,
+       so the cause is removed where it acts: the servo moves the diode's reference until the mean
+       of X sits on MIDG (design notes, "Scroll occupancy against core offsets"). Time above MID
+       is 0.485 (tt), 0.536 (ss) and 0.483 (ff), and the ones fraction 0.625, 0.578 and 0.469.
+     - bits (own row scroll_balance, 0.45 to 0.55, and ones_fraction) at every corner
+   * - 2
+     - The outer swing is 0.19 V at ss against the 0.15 V band edge.
+     - medium
+     - The swing is printed at every corner: 0.292 V (tt), 0.188 V (ss) and 0.427 V (ff). It
+       follows the diode pair's knee, which is near weak inversion and so falls with temperature.
+       Not changed. The own row outer_swing holds at least 0.17 V at every corner.
+     - bits (own row outer_swing), bits_mismatch record
+   * - 3
+     - Five mismatch samples gave ones fractions of 0.83, 0.08, 0.47, 0.48 and 0.23.
+     - high
+     - The servo (servo cell, REF on the diode's reference input). Its review is below as S1 to
+       S7. The make target bits_mismatch runs ten fixed seeds at tt and writes
+       doc/bits_mismatch.rst.
+     - bits_mismatch
+   * - 4
+     - The core's parameters were chosen without the gyrator's losses.
+     - high
+     - model/window.py sweeps alpha and beta of the normalized core with the diode's measured I-V
+       and the gyrator's measured beta, gamma and g_p R at each corner (make window,
+       doc/window.png). The chaotic band runs diagonally, near alpha = 0.6 beta, and the
+       present point (alpha 10.7 from an estimated 0.3 pF at X) lies on its high-alpha edge at
+       every corner, outside it at ss. The model has no diode lag yet, which lowers the
+       transistor core's effective alpha, and the transistor macro is chaotic at all three
+       corners, so Rz, CL and C1 were not moved on the model's word. Transistor sweeps of C1 and
+       CL are in the design notes ("Extracted core in the macro"). The loss budget stays open
+       with its attempts in the pending list.
+     - window, gyrator, bits
+   * - 5
+     - The comparator kicks X by 9.1 to 10.4 mV and MID by 14 to 20 mV at every CLK edge.
+     - medium
+     - The comparator takes MID through its own 20 kOhm and 1 pF filter (MIDF), resets slowly
+       through CKP, and its dummies follow the pair's discharge. The strongarm bench gives 5.8 to
+       8.1 mV on X and 0.7 to 1.4 mV on MID at tt, ss, ff and the five crossings. Its random offset
+       is sigma 5.68 mV over 30 samples, above the 5 mV budget, and stays pending.
+     - strongarm (kickback_mv, kick_mid_mv), bits
+   * - 6
+     - The release sequence fails at ff with a 2 ns step ceiling.
+     - medium
+     - Long-L keepers, 24 to 45 ns phase gaps, the power-on count on falling CLK edges and an RC
+       ladder for HVY and HX (design notes). The pdctl bench runs every release at 0.1, 1, 2 and
+       5 ns ceilings, prints the difference of each release time against the 0.1 ns run (at most
+       3.24 ns) and counts wrong releases (release_errors 0 at every corner and crossing).
+     - pdctl
+   * - 7
+     - Leaf schematics typed out by a script would need the script beside them.
+     - low
+     - pdctl.sch is now typed out by xschem/pdctl.py, committed beside it, and its title says so.
+       The other landed leaf schematics have no such script in the repository and stay as they
+       are. In the new servo cell the sixteen RF segment entries and the symbol's pin list were
+       typed once by a throwaway snippet that is not kept. Both files are edited by hand from here
+       on, and their titles claim neither.
+     -
+   * - S1
+     - The servo pulls the core back only while it is chaotic. In the model the core is captured
+       for diode offsets from -21 to +17.5 mV. Beyond that it falls into the periodic orbit, whose
+       mean has the sign of the offset, and REF is driven further out.
+     - high
+     - Open. The ten-seed record shows how often this happens at tt. Nulling the offset during the
+       hold, so that the servo trims only what is left, is the proposed fix.
+     - bits_mismatch
+   * - S2
+     - NM started at VDDA after every release, so the mirror stayed off for 3 to 5 us and REF fell
+       10 to 20 mV.
+     - high
+     - NM is pulled to VSS in power-down (MS1, nfet_01v8 W/L 0.42/1).
+     - bits (ref_start_mv), wakeup
+   * - S3
+     - With a core that stays in one scroll, the servo makes a slow relaxation oscillation between
+       the scrolls that passes the repetition and adaptive-proportion tests.
+     - high
+     - Open. A window comparator on REF - MIDG that sets HEALTH_FAIL when REF sits near the end of
+       its range is to be built with the health test, and stands in its pending row.
+     - bits (dwell_cv) at every corner
+   * - S4
+     - The power-down pull-up on NM leaked 5 nA at ff and 125 C, an input offset of about 25 mV.
+     - medium
+     - Removed with S2.
+     - bits at ff
+   * - S5
+     - At the earliest let-go MIDG is still 2.6 to 8.3 mV from its final value, which REF keeps.
+     - medium
+     - Open. The servo removes it at up to 6 mV/us. The bits run prints REF - MID 2 us after the
+       release (ref_start_mv).
+     - bits (ref_start_mv)
+   * - S6
+     - The servo makes consecutive bits slightly anticorrelated (lags 1 to 4 from -0.011 to -0.034
+       in 76,000 model bits).
+     - low
+     - The servo rate stays at its nominal 6 mV/us. The model is to report the bit correlation.
+     - model
+   * - S7
+     - The model's servo was not the circuit's (rate from 3.2 pF, no prefilter).
+     - low
+     - model/chua.py now carries the prefilter state and the OTA's input curve, and the rate of
+       10 nA into 1.6 pF.
+     - tests of the model

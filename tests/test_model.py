@@ -1,0 +1,84 @@
+"""Normalized core, its servo and the window sweep's inputs"""
+
+import numpy as np
+import pytest
+
+from model import chua, window
+
+# alpha, beta, gamma, g_p R, diode offset, servo rate, servo offset, prefilter, OTA half-width
+BASE = [10.0, 16.0, 0.02, 0.01, 0.0, 0.0, 0.0, 28.0, 0.5]
+
+
+def derivatives(state, **changes):
+    names = ["alpha", "beta", "gamma", "gp", "delta", "servo", "threshold", "lag", "width"]
+    values = [changes.get(name, value) for name, value in zip(names, BASE)]
+    table_u, table_f = chua.tanh_diode(-1.6)
+    return chua.derivatives(np.array(state, dtype=float), np.array(values), table_u, table_f)
+
+
+def test_origin_is_an_equilibrium():
+    assert np.allclose(derivatives([0, 0, 0, 0, 0]), 0.0)
+
+
+def test_negative_slope_pushes_x_away_from_the_origin():
+    # x' = alpha (y - x - Ga R tanh(x)): 10 * (-0.01 + 1.6 * tanh(0.01)) = +0.06
+    assert derivatives([0.01, 0, 0, 0, 0])[0] == pytest.approx(0.06, rel=0.01)
+    assert derivatives([-0.01, 0, 0, 0, 0])[0] == pytest.approx(-0.06, rel=0.01)
+
+
+def test_inductor_and_losses():
+    # y' = x - y + z - g_p R y, z' = -beta y - gamma z
+    rates = derivatives([0, 0.1, 0.2, 0, 0], gp=0.05)
+    assert rates[1] == pytest.approx(0.1 - 0.005)
+    assert rates[2] == pytest.approx(-1.6 - 0.004)
+
+
+def test_servo_raises_the_centre_when_x_sits_high():
+    rates = derivatives([0, 0, 0, 0, 0.5], servo=1e-3)
+    assert rates[3] == pytest.approx(1e-3 * np.tanh(1.0))
+    assert derivatives([0, 0, 0, 0, -0.5], servo=1e-3)[3] < 0
+    # the prefilter follows x with its time constant
+    assert derivatives([1.0, 0, 0, 0, 0])[4] == pytest.approx(1 / 28)
+
+
+def test_servo_balances_an_offset_diode():
+    # a diode 0.05 Vk off tilts the core to the lower scroll; the servo brings it back
+    table_u, table_f = chua.tanh_diode(-1.65)
+    shares = []
+    for servo in (0.0, 7e-4):
+        parameters = np.array([10, 16, 0.02, 0.01, 0.05, servo, 0, 28, 0.5])
+        x, shift, _ = chua.run(np.array([0.2, 0, 0, 0, 0.0]), 0.01, 300000, 10, parameters, table_u, table_f)
+        shares.append(np.mean(x[5000:] > 0))
+    assert shares[0] < 0.35
+    assert shares[1] == pytest.approx(0.5, abs=0.07)
+
+
+def write_diode_run(folder, ga_r=-1.6, knee=0.14, r_ohm=5000.0):
+    folder.mkdir()
+    offset = np.linspace(-0.5, 0.5, 201)
+    current = -(ga_r * knee * np.tanh(offset / knee)) / r_ohm
+    sweep = offset + 0.9
+    np.savetxt(folder / "diode_iv.txt", np.column_stack([sweep, current, sweep, offset]))
+    (folder / "run.log").write_text(f"r_ohm = {r_ohm}\nga_r = {ga_r}\n")
+
+
+def test_diode_table_known_knee(tmp_path):
+    write_diode_run(tmp_path / "run")
+    table_u, table_f, knee, ga_r = window.diode_table(tmp_path / "run")
+    assert knee == pytest.approx(0.14, rel=0.02)
+    assert ga_r == -1.6
+    # the inner slope of the normalized curve is Ga R, negative
+    slope = np.interp(0.05, table_u, table_f) / 0.05
+    assert slope == pytest.approx(-1.6, rel=0.02)
+
+
+def test_diode_table_missing_figure_fails(tmp_path):
+    write_diode_run(tmp_path / "run")
+    (tmp_path / "run" / "run.log").write_text("ga_r = -1.6\n")
+    with pytest.raises(SystemExit):
+        window.diode_table(tmp_path / "run")
+
+
+def test_gyrator_losses_missing_run_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        window.gyrator_losses(tmp_path / "absent")

@@ -5,10 +5,15 @@ automotive microcontroller. A Chua oscillator runs around a buffered mid-rail: a
 diode, a res_high_po coupling resistor, two MIM tank capacitors and a gyrator-C inductor. A
 StrongARM comparator samples the small-capacitor node X against the mid-rail MID on every rising
 edge of the 2 MHz clock, and a latch holds the raw bit on RAW. From the release of PD_N the core
-reaches chaos in both scrolls within 2 us.
+reaches chaos in both scrolls within 2 us. A slow servo moves the Chua diode's reference (REF)
+until the mean of X sits on the mid-rail, so the ones fraction does not follow the random offsets
+of the diode and of the inductor's transconductor.
 
 Every analog block is built from transistors of the kit, and the macro runs in ngspice at the
-typical, slow and fast corners. The health test that gates VALID is not built yet, so VALID and
+typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua diode and R) is
+drawn in Magic by layout/nrcore.tcl and signed off alone, extracted, by signoff/nrcore.toml. The
+macro's benches still simulate nrcore's schematic, because with the extracted nrcore the core stays
+in one scroll at ss (doc/design_notes.rst, "Extracted core in the macro"). The health test that gates VALID is not built yet, so VALID and
 HEALTH_FAIL are held low.
 
 ```
@@ -63,9 +68,18 @@ signoff/), as `.ci/run` does:
 make test
 ```
 
-A whole sign-off run takes about 14 minutes on 8 cores. While you work on one bench, run it alone
+A whole sign-off run of both configurations takes about MINUTES minutes on 8 cores. While you work on one bench, run it alone
 at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
+
+Records made outside CI, each with its generator:
+
+| command | record |
+|---|---|
+| `make bits_mismatch` | bits bench at tt over ten fixed mismatch seeds, doc/bits_mismatch.rst |
+| `make crossings` | block benches and the bits bench at the crossings of the ranges, doc/crossings.rst |
+| `make window` | chaotic window of the normalized core with the measured diode and gyrator, doc/window.png |
+| `make layout` | nrcore's GDS in build/layout, drawn by Magic |
 
 ## Tools
 
@@ -75,6 +89,7 @@ The project needs these tools on PATH:
 |---|---|
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to its limit |
 | xschem | netlists the leaf cells |
+| magic | draws nrcore with the kit's device generators |
 | ngspice | simulates the benches |
 | python3 | measurement code, in a virtual environment built from requirements.txt |
 
@@ -88,8 +103,10 @@ macro is not signed off.
 |---|---|
 | xschem/ | leaf cells (schematics and symbols) and xschemrc |
 | spice/ | upper levels: gyrator, nrcore, core and the top level hescro |
+| layout/ | the Magic Tcl script that draws nrcore, and the script for its picture |
+| sweeps/ | configurations of the records made outside CI |
 | benches/ | ngspice testbenches |
 | model/ | measurement code for the bench results |
 | tests/ | pytest tests of the measurement code |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the configurations (hescro, and nrcore of kind analog), the copy of the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review and plots |
