@@ -106,7 +106,8 @@ Results
 
 The rows of the specification, with their figures at each corner, are in the results table of the
 README. The block benches give the figures below on the schematic, from ``signoff sim`` of each
-bench at each corner, except the midbuf figures, which come from the same whole
+bench at each corner (the strongarm and pdctl figures from the final versions of those benches),
+except the midbuf figures, which come from the same whole
 ``signoff run signoff/hescro.toml`` as the README's table. The budget column is the plan's aim for the block, which is not a limit of the
 specification. Figures outside their budget stand in the pending list.
 
@@ -188,15 +189,15 @@ specification. Figures outside their budget stand in the pending list.
    * - MID within 2% after release (ns)
      - midbuf
      -
-     - 198
-     - 121
-     - 158
+     - 230
+     - 371
+     - 261
    * - buffer phase margin, run and hold (deg)
      - midbuf
      - at least 55
-     - 88, 66
-     - 88, 83
-     - 87, 61
+     - 82, 72
+     - 82, 83
+     - 83, 70
    * - buffer supply current (uA)
      - midbuf
      - 70
@@ -218,21 +219,21 @@ specification. Figures outside their budget stand in the pending list.
    * - comparator kickback on X (mV)
      - strongarm
      - below 10
-     - 7.0
+     - 7.1
      - 5.9
      - 8.1
    * - comparator kick on MID (mV)
      - strongarm
      -
-     - 1.05
-     - 0.71
-     - 1.39
+     - 1.16
+     - 0.76
+     - 1.51
    * - comparator decision time (ns)
      - strongarm
      - 5
-     - 2.1
-     - 3.9
-     - 1.6
+     - 2.4
+     - 4.4
+     - 1.9
    * - release to HVY falling, over four CLK phases (ns)
      - pdctl
      -

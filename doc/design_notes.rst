@@ -304,8 +304,16 @@ Comparator decision time at ss and -40 C
 ----------------------------------------
 
 With the slow precharge gate charged by a 1 um PMOS, the precharge stayed on into the evaluation
-and the decision took 5.17 ns at ss_cold. The PMOS is now 4 um wide, and the decision takes 4.35 ns
+and the decision took 5.17 ns at ss_cold. The PMOS (MPP) was made 4 um wide, which gave 4.35 ns
 there.
+
+Comparator leakage in power-down
+--------------------------------
+
+The whole-macro pd bench read 1.35 uA at ff, 1.98 V and 125 C, above the 1 uA row. Split by block,
+the comparator drew 1.01 uA, most of it through MPP (W 4, L 0.15), which is off in power-down with
+CKP held low by an L = 8 NMOS. MPP is now L = 0.35. The pd bench gives 0.804 uA at ff, and the
+decision takes 2.4 ns (tt), 4.4 ns (ss) and 4.8 ns (ss, 1.62 V, -40 C with typical passives).
 
 Via2 enclosure in the layout
 ----------------------------

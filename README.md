@@ -29,27 +29,41 @@ HEALTH_FAIL are held low.
 
 ## Results
 
-Figures of the schematic netlists (no layout is extracted yet) from one whole run of
-`signoff run signoff/hescro.toml`. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
-resistance and capacitance) and ff (1.98 V, 125 C, low resistance and capacitance).
+Figures of the schematic netlists from one whole run of `signoff run signoff/hescro.toml` on a
+clean clone (.ci/run). The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
+capacitance) and ff (1.98 V, 125 C, low resistance and capacitance). The rows marked extracted in
+the specification are judged on nrcore's schematic in this table, and on its extracted netlist in
+the second table.
 
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| wake-up (us) | wakeup | at most 2 | 0.93 | 0.99 | 0.86 | met, schematic |
-| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.484 | 0.672 | 0.703 | missed at ff, schematic |
-| scroll changes, 64 samples | bits | at least 64 at tt | 296 | | | met, schematic |
-| dwell spread (dwell_cv) | bits | at least 0.3 | 0.526 | 0.542 | 0.513 | met, schematic |
+| wake-up (us) | wakeup | at most 2 | 0.93 | 1.19 | 0.87 | met, schematic |
+| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.625 | 0.578 | 0.469 | met, schematic; extracted core not in the macro |
+| scroll changes, 64 samples | bits | at least 64 at tt | 274 | | | met, schematic |
+| dwell spread (dwell_cv) | bits | at least 0.3 | 0.529 | 0.439 | 0.570 | met, schematic |
 | Ga R | diode_iv | -1.96 to -1.30 | -1.606 | -1.429 | -1.688 | met, schematic |
 | Ga R at typical | diode_iv | -1.73 to -1.57 | -1.606 | | | met, schematic |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | diode_iv | at most 30 | 17.2 | | | met, schematic |
-| active supply current (mA) | bits | at most 1.0 at tt | 0.334 | | | met, schematic |
-| power-down supply current (uA) | pd | at most 1 at ff | | | 0.762 | met, schematic |
-| mid-rail buffer phase margin (deg) | midbuf | at least 55 | 66.4 | 83.2 | 61.1 | met, schematic |
-| bias start-up (ns) | bias_start | at most 1000 | 76 | 104 | 64 | met, schematic |
-| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.446 | 0.421 | 0.528 | met, schematic |
+| active supply current (mA) | bits | at most 1.0 at tt | 0.338 | | | met, schematic |
+| power-down supply current (uA) | pd | at most 1 at ff | | | 0.804 | met, schematic |
+| mid-rail buffer phase margin (deg) | midbuf | at least 55 | 72.4 | 81.6 | 70.2 | met, schematic |
+| bias start-up (ns) | bias_start | at most 1000 | 80 | 109 | 68 | met, schematic |
+| time above MID, own row | bits | 0.45 to 0.55 | 0.485 | 0.536 | 0.483 | met, schematic |
+| outer swing (V), own row | bits | at least 0.17 | 0.292 | 0.188 | 0.427 | met, schematic |
+| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.404 | 0.488 | 0.547 | met, schematic |
 
-The rows of the model, the health test and its flow are not measured yet. Every row or part that is
-not met or not built stands in `signoff/pending` with its reason.
+nrcore drawn and extracted (capacitance only), from `signoff run signoff/nrcore.toml`: zero DRC
+errors in the KLayout and Magic decks, LVS match, area 6390 um2.
+
+| row | bench | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| Ga R, nrcore alone | nrcore_iv | -1.96 to -1.30 | -1.605 | -1.419 | -1.698 | met, extracted |
+| Ga R at typical, nrcore alone | nrcore_iv | -1.73 to -1.57 | -1.605 | | | met, extracted |
+| diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
+
+Ten mismatch seeds of the bits bench at tt give ones fractions from 0.41 to 0.58
+(doc/bits_mismatch.rst). The rows of the model, the health test and its flow are not measured yet.
+Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
 ![X against V2 at tt](doc/x_v2_tt.png)
 
