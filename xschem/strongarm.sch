@@ -143,7 +143,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l84 lab=VDDA}
 C {lab_pin.sym} 2380 0 0 0 {name=l85 lab=CKB}
 C {lab_pin.sym} 2420 30 0 1 {name=l86 lab=CKP}
 C {lab_pin.sym} 2420 0 0 1 {name=l87 lab=VDDA}
-T {W 4 lifts CKP and CP fast, precharge off early; L 0.35 cuts its leakage at ff and 125 C from 0.55 to 0.02 uA} 2450 -20 0 0 0.2 0.2 {}
+T {W 4 lifts CKP and CP fast, precharge off early; L 0.35 cuts the cell's power-down current at ff and 125 C from 1.01 to 0.47 uA} 2450 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=MPN L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 120 0 1 {name=l88 lab=CKP}
 C {lab_pin.sym} 2380 150 0 0 {name=l89 lab=CKB}
