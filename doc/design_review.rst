@@ -159,12 +159,13 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
      - Any DC asymmetry between the diode centre and the inductor's reference tilts the attractor,
        so the cause is removed where it acts: the servo moves the diode's reference until the mean
        of X sits on MIDG (design notes, "Scroll occupancy against core offsets"). Time above MID
-       is 0.485 (tt), 0.536 (ss) and 0.483 (ff), and the ones fraction 0.625, 0.578 and 0.469.
+       is 0.488 (tt), 0.533 (ss) and 0.485 (ff), and the ones fraction 0.578, 0.563 and 0.406, in
+       the clean-clone sign-off run.
      - bits (own row scroll_balance, 0.45 to 0.55, and ones_fraction) at every corner
    * - 2
      - The outer swing is 0.19 V at ss against the 0.15 V band edge.
      - medium
-     - The swing is printed at every corner: 0.292 V (tt), 0.188 V (ss) and 0.427 V (ff). It
+     - The swing is printed at every corner: 0.291 V (tt), 0.188 V (ss) and 0.428 V (ff). It
        follows the diode pair's knee, which is near weak inversion and so falls with temperature.
        Not changed. The own row outer_swing holds at least 0.17 V at every corner.
      - bits (own row outer_swing), bits_mismatch record

@@ -38,9 +38,9 @@ the second table.
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | wake-up (us) | wakeup | at most 2 | 0.93 | 1.19 | 0.87 | met, schematic |
-| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.625 | 0.578 | 0.469 | met, schematic; extracted core not in the macro |
-| scroll changes, 64 samples | bits | at least 64 at tt | 274 | | | met, schematic |
-| dwell spread (dwell_cv) | bits | at least 0.3 | 0.529 | 0.439 | 0.570 | met, schematic |
+| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.578 | 0.563 | 0.406 | met, schematic; extracted core not in the macro |
+| scroll changes, 64 samples | bits | at least 64 at tt | 276 | | | met, schematic |
+| dwell spread (dwell_cv) | bits | at least 0.3 | 0.564 | 0.575 | 0.494 | met, schematic |
 | Ga R | diode_iv | -1.96 to -1.30 | -1.606 | -1.429 | -1.688 | met, schematic |
 | Ga R at typical | diode_iv | -1.73 to -1.57 | -1.606 | | | met, schematic |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | diode_iv | at most 30 | 17.2 | | | met, schematic |
@@ -48,9 +48,9 @@ the second table.
 | power-down supply current (uA) | pd | at most 1 at ff | | | 0.804 | met, schematic |
 | mid-rail buffer phase margin (deg) | midbuf | at least 55 | 72.4 | 81.6 | 70.2 | met, schematic |
 | bias start-up (ns) | bias_start | at most 1000 | 80 | 109 | 68 | met, schematic |
-| time above MID, own row | bits | 0.45 to 0.55 | 0.485 | 0.536 | 0.483 | met, schematic |
-| outer swing (V), own row | bits | at least 0.17 | 0.292 | 0.188 | 0.427 | met, schematic |
-| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.404 | 0.488 | 0.547 | met, schematic |
+| time above MID, own row | bits | 0.45 to 0.55 | 0.488 | 0.533 | 0.485 | met, schematic |
+| outer swing (V), own row | bits | at least 0.17 | 0.291 | 0.188 | 0.428 | met, schematic |
+| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.364 | 0.547 | 0.572 | met, schematic |
 
 nrcore drawn and extracted (capacitance only), from `signoff run signoff/nrcore.toml`: zero DRC
 errors in the KLayout and Magic decks, LVS match, area 6390 um2.
@@ -82,7 +82,7 @@ signoff/), as `.ci/run` does:
 make test
 ```
 
-A whole sign-off run of both configurations takes about MINUTES minutes on 8 cores. While you work on one bench, run it alone
+A whole sign-off run of both configurations takes about 13 minutes on 8 cores (.ci/run on a clean clone). While you work on one bench, run it alone
 at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
 
