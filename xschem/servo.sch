@@ -81,7 +81,7 @@ C {lab_pin.sym} 1620 270 0 0 {name=l41 lab=REF}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=HX}
 C {lab_pin.sym} 1620 330 0 0 {name=l43 lab=MID}
 C {lab_pin.sym} 1620 300 0 0 {name=l44 lab=VSS}
-T {REF to MID while X is held: lvt for mid-rail at ss and -40 C, W 2 so REF follows MID up within 1 mV} 1640 340 0 0 0.15 0.15 {}
+T {REF to the MID pin (MIDG in the core) while X is held: lvt for mid-rail at ss and -40 C, W 2 so REF follows it up} 1640 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MRP W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l45 lab=MID}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=HXB}
