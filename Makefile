@@ -14,7 +14,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists clean clean-netlists venv test pytest signoff macro plots bits_mismatch crossings window
+.PHONY: all netlists clean clean-netlists venv test pytest signoff macro plots bits_mismatch crossings window \
+  comparator_mismatch
 
 all: netlists
 
@@ -83,7 +84,8 @@ build/layout/nrcore.gds: layout/nrcore.tcl
 build/netlist/nrcore.spice: spice/nrcore.spice build/netlist/bias.spice build/netlist/diode.spice
 	cat $^ > $@
 
-# Records outside CI: bits over mismatch seeds, crossings of the ranges, the chaotic window
+# Records outside CI: bits and comparator offset over mismatch seeds, crossings of the ranges, the
+# chaotic window
 SIM = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim
 CROSSINGS := ss_cold,ss_hot,ff_hot_low,tt_rc_high,tt_rc_low
 
@@ -92,6 +94,12 @@ bits_mismatch: netlists layout venv
 	  --out build/bits_mismatch || status=$$?; \
 	$(PYTHON) -m model.mismatch build/bits_mismatch/spec/bits doc/bits_mismatch.rst \
 	  "Raw bits over ten mismatch seeds at tt" && exit $$status
+
+comparator_mismatch: netlists layout venv
+	status=0; $(SIM) sweeps/strongarm_mismatch.toml strongarm --corner tt --samples 30 -j $(JOBS) \
+	  --out build/comparator_mismatch || status=$$?; \
+	$(PYTHON) -m model.spread build/comparator_mismatch/spec/strongarm offset_mv doc/comparator_mismatch.rst \
+	  "Comparator offset over thirty mismatch samples at tt" && exit $$status
 
 crossings: netlists layout venv
 	# Write the record even where rows are missed, then fail with the simulation's status.

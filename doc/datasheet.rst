@@ -211,9 +211,9 @@ specification. Figures outside their budget stand in the pending list.
      - 0.75
      - 2.25
    * - comparator random offset, sigma of 30 samples (mV)
-     - strongarm
+     - strongarm (make comparator_mismatch)
      - at most 5
-     - 5.68
+     - 5.66
      -
      -
    * - comparator kickback on X (mV)

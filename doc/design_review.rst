@@ -195,7 +195,8 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
      - The comparator takes MID through its own 20 kOhm and 1 pF filter (MIDF), resets slowly
        through CKP, and its dummies follow the pair's discharge. The strongarm bench gives 5.8 to
        8.1 mV on X and 0.7 to 1.4 mV on MID at tt, ss, ff and the five crossings. Its random offset
-       is sigma 5.68 mV over 30 samples, above the 5 mV budget, and stays pending.
+       is sigma 5.66 mV over 30 samples (make comparator_mismatch), above the 5 mV budget, and
+       stays pending with three recorded attempts.
      - strongarm (kickback_mv, kick_mid_mv), bits
    * - 6
      - The release sequence fails at ff with a 2 ns step ceiling.

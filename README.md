@@ -91,6 +91,7 @@ Records made outside CI, each with its generator:
 | command | record |
 |---|---|
 | `make bits_mismatch` | bits bench at tt over ten fixed mismatch seeds, doc/bits_mismatch.rst |
+| `make comparator_mismatch` | strongarm bench at tt over thirty fixed mismatch seeds, doc/comparator_mismatch.rst |
 | `make crossings` | block benches and the bits bench at the crossings of the ranges, doc/crossings.rst |
 | `make window` | chaotic window of the normalized core with the measured diode and gyrator, doc/window.png |
 | `make layout` | nrcore's GDS in build/layout, drawn by Magic |
