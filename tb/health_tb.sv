@@ -1,0 +1,420 @@
+// Health test testbench
+`timescale 1ns / 1ps
+
+module health_tb;
+
+    localparam real Period = 500.0;
+    localparam int RepeatCutoff = 41;
+    localparam int WindowSize = 1024;
+    localparam int ProportionCutoff = 796;
+    localparam int MinimumModelBits = 20000;
+    localparam int MaxBits = 65536;
+    localparam int ShownMismatches = 5;
+
+    logic clk = 1'b0;
+    logic pd_n = 1'b0;
+    logic let_go = 1'b0;
+    logic raw = 1'b0;
+    logic valid;
+    logic health_fail;
+
+    health dut (
+        .clk(clk),
+        .pd_n(pd_n),
+        .let_go(let_go),
+        .raw(raw),
+        .valid(valid),
+        .health_fail(health_fail)
+    );
+
+    always #(Period / 2) clk = ~clk;
+
+    // Stop a hung run
+    initial begin
+        #(400000 * Period);
+        $fatal(1, "health_tb: time-out");
+    end
+
+    // Bench state
+    string phase = "power-up";
+    int failures = 0;
+    int phase_mismatches = 0;
+    bit model_bits [0:MaxBits-1];
+    int model_length = 0;
+    bit stream [0:MaxBits-1];
+    int first_valid_sample = 0;
+
+    // Reference state, reset with the pins
+    int settle = 0;
+    int samples = 0;
+    bit expect_valid = 1'b0;
+    bit expect_fail = 1'b0;
+    bit run_value;
+    int run_length;
+    bit window_reference;
+    int window_matches;
+
+    // Outputs seen since the last reset, in samples registered
+    bit valid_seen = 1'b0;
+    int valid_sample = 0;
+    bit fail_seen = 1'b0;
+    int fail_sample = 0;
+
+    task automatic reference_reset();
+        settle = 0;
+        samples = 0;
+        expect_valid = 1'b0;
+        expect_fail = 1'b0;
+        valid_seen = 1'b0;
+        valid_sample = 0;
+        fail_seen = 1'b0;
+        fail_sample = 0;
+    endtask
+
+    // Apply one sample to both tests as the standard words them
+    task automatic reference_sample(input bit value);
+        if (samples == 0 || value != run_value) begin
+            run_value = value;
+            run_length = 1;
+        end else begin
+            run_length = run_length + 1;
+        end
+        if (run_length >= RepeatCutoff)
+            expect_fail = 1'b1;
+
+        if (samples % WindowSize == 0) begin
+            window_reference = value;
+            window_matches = 1;
+        end else if (value == window_reference) begin
+            window_matches = window_matches + 1;
+        end
+        if (window_matches >= ProportionCutoff)
+            expect_fail = 1'b1;
+
+        samples = samples + 1;
+        expect_valid = !expect_fail && samples >= WindowSize;
+    endtask
+
+    // Count one falling edge: two to leave reset, then a sample each
+    always @(negedge clk) begin
+        if (!(pd_n && let_go))
+            reference_reset();
+        else if (settle < 2)
+            settle = settle + 1;
+        else
+            reference_sample(raw);
+    end
+
+    always @(negedge pd_n or negedge let_go)
+        reference_reset();
+
+    task automatic fail_check(input string what);
+        failures = failures + 1;
+        $display("FAIL %s: %s", phase, what);
+    endtask
+
+    task automatic expect_true(input bit condition, input string what);
+        if (!condition)
+            fail_check(what);
+    endtask
+
+    // HEALTH_FAIL must rise on exactly the sample that reaches a cutoff
+    task automatic expect_fail_at(input int sample, input string cause);
+        if (!fail_seen)
+            fail_check($sformatf("HEALTH_FAIL never rose, expected after sample %0d (%s)", sample, cause));
+        else if (fail_sample != sample)
+            fail_check($sformatf("HEALTH_FAIL rose after sample %0d, expected after sample %0d (%s)",
+                                 fail_sample, sample, cause));
+    endtask
+
+    task automatic compare(input string moment);
+        if (valid !== expect_valid || health_fail !== expect_fail) begin
+            failures = failures + 1;
+            phase_mismatches = phase_mismatches + 1;
+            if (phase_mismatches <= ShownMismatches)
+                $display("FAIL %s: %s after sample %0d: valid %b health_fail %b, reference %b %b",
+                         phase, moment, samples, valid, health_fail, expect_valid, expect_fail);
+        end
+        if (valid === 1'b1 && !valid_seen) begin
+            valid_seen = 1'b1;
+            valid_sample = samples;
+        end
+        if (health_fail === 1'b1 && !fail_seen) begin
+            fail_seen = 1'b1;
+            fail_sample = samples;
+        end
+    endtask
+
+    // Compare every sample, half way to the rising edge
+    always @(negedge clk) begin
+        #(Period / 4);
+        compare("clock");
+    end
+
+    // Outputs must clear as soon as either pin falls
+    always @(negedge pd_n or negedge let_go) begin
+        #1;
+        compare("pin low");
+    end
+
+    task automatic begin_phase(input string name);
+        if (phase_mismatches > ShownMismatches)
+            $display("FAIL %s: %0d comparisons differ from the reference in all", phase, phase_mismatches);
+        phase = name;
+        phase_mismatches = 0;
+        $display("phase: %s", name);
+    endtask
+
+    // Drive RAW after a rising edge, for the next falling edge
+    task automatic drive(input bit value);
+        @(posedge clk);
+        #(Period / 8);
+        raw = value;
+    endtask
+
+    task automatic play(input int first, input int count);
+        for (int index = first; index < first + count; index++)
+            drive(stream[index]);
+    endtask
+
+    // Release both pins, then wait out the synchroniser so that the next drive is sample 0
+    task automatic release_pins();
+        @(posedge clk);
+        #(Period / 8);
+        pd_n = 1'b1;
+        let_go = 1'b1;
+        repeat (2) @(negedge clk);
+    endtask
+
+    // Power down for three clocks and start over
+    task automatic restart(input string name);
+        @(posedge clk);
+        #(Period / 8);
+        pd_n = 1'b0;
+        let_go = 1'b0;
+        begin_phase(name);
+        #1;
+        expect_true(valid === 1'b0 && health_fail === 1'b0, "outputs did not clear at once in power-down");
+        repeat (3) @(posedge clk);
+        release_pins();
+    endtask
+
+    // Pull one pin low for three clocks in the middle of a stream
+    task automatic pulse(input bit power_down);
+        @(posedge clk);
+        #(Period / 8);
+        if (power_down)
+            pd_n = 1'b0;
+        else
+            let_go = 1'b0;
+        #1;
+        expect_true(valid === 1'b0 && health_fail === 1'b0,
+                    power_down ? "outputs did not clear at once with pd_n low"
+                               : "outputs did not clear at once with let_go low");
+        repeat (3) @(posedge clk);
+        release_pins();
+    endtask
+
+    // Stream builders
+    task automatic fill_alternating(input int first, input int count, input bit value);
+        for (int index = 0; index < count; index++)
+            stream[first + index] = value ^ index[0];
+    endtask
+
+    task automatic fill_constant(input int first, input int count, input bit value);
+        for (int index = 0; index < count; index++)
+            stream[first + index] = value;
+    endtask
+
+    task automatic copy_model(input int first, input int count, input int from);
+        for (int index = 0; index < count; index++)
+            stream[first + index] = model_bits[from + index];
+    endtask
+
+    // Run of exactly LENGTH bits, with the opposite value on both sides
+    task automatic put_run(input int first, input int length, input bit value);
+        stream[first - 1] = !value;
+        fill_constant(first, length, value);
+        stream[first + length] = !value;
+    endtask
+
+    // Window whose first sample is VALUE and which holds exactly MATCHING samples equal to it,
+    // the others spread evenly so that no run comes near the repetition cutoff
+    task automatic put_window(input int first, input int matching, input bit value);
+        int others;
+        others = WindowSize - matching;
+        for (int index = 0; index < WindowSize; index++)
+            stream[first + index] = value ^ ((index + 1) * others / WindowSize != index * others / WindowSize);
+    endtask
+
+    // Samples registered when a window reaches COUNT matches of its first
+    function automatic int match_sample(input int first, input int count);
+        int matching;
+        matching = 0;
+        for (int index = 0; index < WindowSize; index++) begin
+            if (stream[first + index] == stream[first])
+                matching = matching + 1;
+            if (matching == count)
+                return first + index + 1;
+        end
+        return -1;
+    endfunction
+
+    // Fixed-seed generator for the biased stream (xorshift32)
+    bit [31:0] random_state = 32'h2545_f491;
+
+    function automatic bit biased_bit(input int percent_ones);
+        random_state ^= random_state << 13;
+        random_state ^= random_state >> 17;
+        random_state ^= random_state << 5;
+        return (random_state % 100) < percent_ones;
+    endfunction
+
+    task automatic load_model();
+        string path;
+        int file;
+        int character;
+        if (!$value$plusargs("bits=%s", path))
+            $fatal(1, "health_tb: give the model bits as +bits=FILE");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "health_tb: cannot open %s", path);
+        character = $fgetc(file);
+        while (character != -1) begin
+            if (character == "0" || character == "1") begin
+                if (model_length == MaxBits)
+                    $fatal(1, "health_tb: %s holds more than %0d bits", path, MaxBits);
+                model_bits[model_length] = (character == "1");
+                model_length = model_length + 1;
+            end else if (character != "\n" && character != "\r") begin
+                $fatal(1, "health_tb: %s holds a character other than 0 and 1", path);
+            end
+            character = $fgetc(file);
+        end
+        $fclose(file);
+        $display("read %0d model bits from %s", model_length, path);
+    endtask
+
+    // Run of LENGTH at sample FIRST, in the start-up window or after VALID
+    task automatic run_case(input int length, input int first, input string name);
+        restart(name);
+        fill_alternating(0, 6144, 1'b0);
+        put_run(first, length, 1'b1);
+        play(0, 6144);
+        if (length < RepeatCutoff) begin
+            expect_true(!fail_seen, "HEALTH_FAIL rose on a run below the cutoff");
+            expect_true(valid_seen && valid_sample == WindowSize, "VALID did not assert after 1024 samples");
+            expect_true(valid === 1'b1, "VALID did not stay asserted");
+        end else begin
+            expect_fail_at(first + length, "the run's last bit");
+            if (first >= WindowSize)
+                expect_true(valid_seen && valid_sample == WindowSize, "VALID was not asserted before the failure");
+            else
+                expect_true(!valid_seen, "VALID asserted after a failure in the start-up window");
+            expect_true(valid === 1'b0 && health_fail === 1'b1, "the failure was not held to the end");
+        end
+    endtask
+
+    // Window with MATCHING samples equal to its first, at sample FIRST
+    task automatic window_case(input int matching, input int first, input string name);
+        restart(name);
+        fill_alternating(0, 6144, 1'b0);
+        put_window(first, matching, 1'b1);
+
+        // A window one sample too long would count the next bit as well
+        fill_alternating(first + WindowSize, 6144 - first - WindowSize, 1'b1);
+        play(0, 6144);
+        if (matching < ProportionCutoff) begin
+            expect_true(!fail_seen, "HEALTH_FAIL rose on a window below the cutoff");
+            expect_true(valid_seen && valid_sample == WindowSize, "VALID did not assert after 1024 samples");
+            expect_true(valid === 1'b1, "VALID did not stay asserted");
+        end else begin
+            expect_fail_at(match_sample(first, ProportionCutoff), "the 796th match");
+            if (first >= WindowSize)
+                expect_true(valid_seen && valid_sample == WindowSize, "VALID was not asserted before the failure");
+            else
+                expect_true(!valid_seen, "VALID asserted after a failure in the start-up window");
+            expect_true(valid === 1'b0 && health_fail === 1'b1, "the failure was not held to the end");
+        end
+    endtask
+
+    initial begin
+        int ones;
+
+        load_model();
+        expect_true(model_length >= MinimumModelBits,
+                    $sformatf("only %0d model bits, at least %0d needed", model_length, MinimumModelBits));
+
+        // Model bits, once through
+        repeat (4) @(posedge clk);
+        restart("model bits");
+        copy_model(0, model_length, 0);
+        play(0, model_length);
+        expect_true(!fail_seen, $sformatf("HEALTH_FAIL rose after sample %0d", fail_sample));
+        expect_true(valid_seen, "VALID never asserted");
+        first_valid_sample = valid_seen ? valid_sample : 0;
+
+        // Model bits with pd_n, then let_go alone, pulled low in the middle
+        restart("pd_n and let_go pulses");
+        copy_model(0, 9000, 0);
+        play(0, 3000);
+        expect_true(valid === 1'b1, "VALID not asserted before the pd_n pulse");
+        pulse(1'b1);
+        play(3000, 3000);
+        expect_true(valid_seen && valid_sample == WindowSize,
+                    $sformatf("VALID came back after %0d samples from the pd_n pulse", valid_sample));
+        pulse(1'b0);
+        play(6000, 3000);
+        expect_true(valid_seen && valid_sample == WindowSize,
+                    $sformatf("VALID came back after %0d samples from the let_go pulse", valid_sample));
+        expect_true(!fail_seen, "HEALTH_FAIL rose on model bits");
+
+        // Stuck inputs
+        for (int value = 0; value < 2; value++) begin
+            restart($sformatf("stuck at %0d", value));
+            fill_constant(0, 2048, value[0]);
+            play(0, 2048);
+            expect_true(fail_seen && fail_sample <= RepeatCutoff,
+                        $sformatf("HEALTH_FAIL not up by sample %0d", RepeatCutoff));
+            expect_true(!valid_seen, "VALID asserted");
+        end
+
+        // A held failure cleared by let_go alone
+        begin_phase("failure cleared by let_go");
+        pulse(1'b0);
+        copy_model(0, 1500, 10000);
+        play(0, 1500);
+        expect_true(!fail_seen && valid_seen && valid_sample == WindowSize,
+                    "the test did not start over after let_go");
+
+        // Biased stream
+        restart("85% ones");
+        ones = 0;
+        for (int index = 0; index < 2048; index++) begin
+            stream[index] = biased_bit(85);
+            ones = ones + stream[index];
+        end
+        $display("  %0d ones in 2048 samples", ones);
+        play(0, 2048);
+        expect_true(fail_seen && fail_sample <= WindowSize, "HEALTH_FAIL not up within the first window");
+        expect_true(!valid_seen, "VALID asserted");
+
+        // Repetition count edges
+        run_case(RepeatCutoff - 1, 300, "run of 40 in the start-up window");
+        run_case(RepeatCutoff, 300, "run of 41 in the start-up window");
+        run_case(RepeatCutoff - 1, 2500, "run of 40 after VALID");
+        run_case(RepeatCutoff, 2500, "run of 41 after VALID");
+
+        // Adaptive proportion edges
+        window_case(ProportionCutoff - 1, 0, "795 matches in the start-up window");
+        window_case(ProportionCutoff, 0, "796 matches in the start-up window");
+        window_case(ProportionCutoff - 1, 2 * WindowSize, "795 matches in the third window");
+        window_case(ProportionCutoff, 2 * WindowSize, "796 matches in the third window");
+
+        begin_phase("end");
+        $display("failures = %0d", failures);
+        $display("first_valid_sample = %0d", first_valid_sample);
+        $finish;
+    end
+
+endmodule
