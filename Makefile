@@ -44,6 +44,13 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# health test for the macro's d_cosim instance
+LOGIC := build/logic/health.vvp
+
+$(LOGIC): rtl/health.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
 # measurement code tests, then the whole sign-off of every configuration
 test: pytest signoff
 
@@ -51,7 +58,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # whole macro at typical, with the phase portrait of X against V2
-macro: netlists layout venv
+macro: netlists layout venv $(LOGIC)
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/hescro.toml bits --corner tt
 	$(PYTHON) -m model.plots phase doc/x_v2_tt.png "HESCRO core at tt, schematic (bits bench)" \
 	  build/signoff/hescro.sim.bits/spec/bits/tt
@@ -62,8 +69,10 @@ RUN := build/signoff/hescro/spec
 plots: venv
 	$(PYTHON) -m model.plots wakeup doc/wakeup.png "Wake-up, schematic (wakeup bench)" \
 	  $(RUN)/wakeup/tt $(RUN)/wakeup/ss $(RUN)/wakeup/ff
+	$(PYTHON) -m model.plots diode doc/diode_iv.png "Chua diode I-V, schematic (diode_iv bench)" \
+	  $(RUN)/diode_iv/tt $(RUN)/diode_iv/ss $(RUN)/diode_iv/ff
 
-signoff: netlists layout venv
+signoff: netlists layout venv $(LOGIC)
 	for config in $(CONFIGS); do \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config -j $(JOBS) || exit 1; \
 	done
@@ -89,19 +98,19 @@ build/netlist/nrcore.spice: spice/nrcore.spice build/netlist/bias.spice build/ne
 SIM = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim
 CROSSINGS := ss_cold,ss_hot,ff_hot_low,tt_rc_high,tt_rc_low
 
-bits_mismatch: netlists layout venv
+bits_mismatch: netlists layout venv $(LOGIC)
 	status=0; $(SIM) sweeps/bits_mismatch.toml bits --corner tt --samples 10 -j $(JOBS) \
 	  --out build/bits_mismatch || status=$$?; \
 	$(PYTHON) -m model.mismatch build/bits_mismatch/spec/bits doc/bits_mismatch.rst \
 	  "Raw bits over ten mismatch seeds at tt" && exit $$status
 
-comparator_mismatch: netlists layout venv
+comparator_mismatch: netlists layout venv $(LOGIC)
 	status=0; $(SIM) sweeps/strongarm_mismatch.toml strongarm --corner tt --samples 30 -j $(JOBS) \
 	  --out build/comparator_mismatch || status=$$?; \
 	$(PYTHON) -m model.spread build/comparator_mismatch/spec/strongarm offset_mv doc/comparator_mismatch.rst \
 	  "Comparator offset over thirty mismatch samples at tt" && exit $$status
 
-crossings: netlists layout venv
+crossings: netlists layout venv $(LOGIC)
 	# Write the record even where rows are missed, then fail with the simulation's status.
 	status=0; $(SIM) sweeps/crossings.toml bias midbuf diode_iv ota gyrator strongarm pdctl bits \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || status=$$?; \
@@ -110,7 +119,7 @@ crossings: netlists layout venv
 
 ALPHA ?= 10.7
 
-window: netlists layout venv
+window: netlists layout venv $(LOGIC)
 	# ga_r_typical reads as missed at ss and ff here, because --corner runs it at every corner
 	-$(SIM) signoff/hescro.toml diode_iv gyrator --corner tt,ss,ff --samples 0 -j 6 --out build/window
 	$(PYTHON) -m model.window doc/window.png $(ALPHA) \

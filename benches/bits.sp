@@ -22,11 +22,17 @@ chf health_fail 0 5f
 
 .control
 set num_threads=1
-save v(xdut.x) v(xdut.v2) v(xdut.mid) v(xdut.xcore.ref) v(raw) v(clk) v(pd_n) i(vdda)
+save v(xdut.x) v(xdut.v2) v(xdut.mid) v(xdut.xcore.ref) v(raw) v(clk) v(pd_n) v(valid) v(health_fail) i(vdda)
 tran 1n 44.6u
 meas tran idd_avg avg i(vdda) from=12.25u to=44.25u
 let idd_active_ma = -idd_avg * 1e3
 echo "idd_active_ma = $&idd_active_ma"
+
+* health test outputs from the release on, inside its start-up window
+meas tran valid_max_v max v(valid) from=10.1u to=44.6u
+meas tran health_fail_max_v max v(health_fail) from=10.1u to=44.6u
+echo "valid_max_v = $&valid_max_v"
+echo "health_fail_max_v = $&health_fail_max_v"
 
 * diode reference against MID where the samples start and end
 let ref_offset = v(xdut.xcore.ref) - v(xdut.mid)

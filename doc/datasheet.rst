@@ -14,8 +14,9 @@ random offsets of the diode and of the inductor's transconductor.
 Unless a figure says otherwise, it comes from ngspice runs of the schematic netlists. The
 nonlinear-resistor core (nrcore: the bias, the Chua diode and R) is drawn, and its own figures are
 taken from its extracted netlist. The macro's benches still simulate nrcore's schematic, because
-with the extracted nrcore the core stays in one scroll at ss (see Known limitations). The health
-test is not built, so VALID and HEALTH_FAIL are held low.
+with the extracted nrcore the core stays in one scroll at ss (see Known limitations). A
+SystemVerilog health test watches RAW and gates VALID. In the macro's benches ngspice runs it
+through d_cosim and Icarus Verilog.
 
 Pins
 ----
@@ -46,10 +47,10 @@ Pins
      - raw bit, one a clock, held by an SR latch
    * - HEALTH_FAIL
      - output
-     - held low until the health test is built
+     - a health test has failed since reset, VDDD level
    * - VALID
      - output
-     - held low until the health test is built
+     - the start-up window passed and no test has failed, VDDD level
 
 Operation
 ---------
@@ -87,6 +88,63 @@ inductor offset exceeds about 17 mV falls into the periodic orbit, and a core he
 turns into a slow swing between the scrolls. The health test must watch REF for both cases.
 
 .. image:: x_v2_tt.png
+
+Health test
+-----------
+
+The health test (rtl/health.sv) is synthesisable SystemVerilog in the VDDD domain, clocked by CLK.
+RAW and pdctl's let-go of X (HXB) reach it through two level shifters (lvlshift). It registers RAW
+on the falling edge of CLK, half a period after the comparator has decided, and runs the two
+continuous tests of NIST SP 800-90B, Section 4.4, with the cutoffs of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Cutoff
+     - Fails when
+   * - repetition count
+     - 41
+     - 41 equal bits in a row
+   * - adaptive proportion
+     - 796 in a window of 1024
+     - 796 bits of a window equal the window's first bit
+
+Reset is held while PD_N is low or X is held by pdctl, and is released through a two-flop
+synchroniser on the falling edge of CLK. pdctl holds X from power-on until its release sequence
+ends, so a supply ramp with PD_N high also starts the test over. After reset the test runs a
+start-up window of 1024 samples. VALID asserts on the falling edge that registers the 1024th
+sample if no test has failed, about 513 us after the let-go. A failure sets HEALTH_FAIL and clears
+VALID on the edge that registers the failing sample, and both hold until PD_N falls or pdctl holds X
+again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Content
+   * - run_sync
+     - 2
+     - reset synchroniser
+   * - last_bit, repeat_count
+     - 1, 6
+     - previous sample and the length of its run
+   * - reference_bit, window_index, match_count
+     - 1, 10, 11
+     - first bit of the window, position in the window, samples equal to the first
+   * - samples_seen
+     - 10
+     - samples since reset, up to the end of the start-up window
+   * - valid, health_fail
+     - 1, 1
+     - the outputs, registered
+
+The stock OpenROAD flow on sky130hd (flow/run.py) places 228 cells, 67 of them taps, in a core of
+4755 um2 inside an 80 um by 80 um die, with 0 routing violations and 144.6 ns of setup and 0.107 ns
+of hold slack over the slow and fast corners with a 5% derate (flow bench). The testbench
+(tb/health_tb.sv) drives it with 20000 raw bits of the model and with stuck, biased and cutoff-edge
+streams, and the reset test (tb/reset_tb.sv) checks that no output is unknown from power-up.
 
 Layout
 ------
@@ -277,6 +335,7 @@ Known limitations
 - The servo corrects a combined offset of the diode and ota_a only within about -21 to +17.5 mV.
   Beyond that, and for a core held in one scroll, the raw bits can still pass simple statistics,
   so the health test must watch REF.
-- The comparator's random offset is sigma 5.7 mV over 30 samples, above the 5 mV budget. It moves
+- The comparator's random offset is sigma 5.66 mV over 30 samples, above the 5 mV budget. It moves
   the ones fraction little.
-- The health test is not built, so VALID and HEALTH_FAIL are held low.
+- The health test does not yet watch REF. A core held in one scroll turns into a slow swing
+  between the scrolls that passes both tests.

@@ -61,14 +61,30 @@ def wakeup(folders, target, title):
     _save(figure, axes, target, title)
 
 
+def diode(folders, target, title):
+    """Diode current against X - MID, one trace for each diode_iv run folder."""
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for folder in folders:
+        columns = waveform.read(Path(folder) / "diode_iv.txt", ["idiode", "offset"])
+        axes.plot(columns["offset"] * 1e3, columns["idiode"] * 1e6, linewidth=0.8, label=Path(folder).name)
+    axes.set_xlim(-450, 450)
+    axes.set_xlabel("X - MID (mV)")
+    axes.set_ylabel("current from the diode into X (uA)")
+    axes.legend(fontsize=8)
+    _save(figure, axes, target, title)
+
+
+KINDS = {"phase": phase, "wakeup": wakeup, "diode": diode}
+
+
 def main():
-    if len(sys.argv) < 5 or sys.argv[1] not in ("phase", "wakeup"):
-        raise SystemExit("usage: python -m model.plots phase|wakeup OUTPUT_PNG TITLE RUN_FOLDER...")
+    if len(sys.argv) < 5 or sys.argv[1] not in KINDS:
+        raise SystemExit("usage: python -m model.plots phase|wakeup|diode OUTPUT_PNG TITLE RUN_FOLDER...")
     kind, target, title, folders = sys.argv[1], Path(sys.argv[2]), sys.argv[3], sys.argv[4:]
     if kind == "phase":
         phase(folders[0], target, title)
     else:
-        wakeup(folders, target, title)
+        KINDS[kind](folders, target, title)
 
 
 if __name__ == "__main__":

@@ -11,8 +11,17 @@ xcore VDDA VSS PD PDB HX HXB HVY HVYB MID X V2 Y VBP core
 xmid VDDA VSS PD PDB VBP MID midbuf
 xsa VDDA VSS CK X MID RAW strongarm
 
-* The health test is not built yet: VALID and HEALTH_FAIL are held low, so no bit is marked
-* fit for use.
-xtv VALID VDDD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xth HEALTH_FAIL VDDD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* RAW and the let-go of X into the VDDD domain
+xlsraw VDDA VDDD VSS RAW RAWD lvlshift
+xlsgo VDDA VDDD VSS HXB LETGO lvlshift
+
+* health test, its SystemVerilog run by Icarus through d_cosim
+aindig [CLK PD_N LETGO RAWD] [dclk dpdn dletgo draw] health_in
+ahealth [dclk dpdn dletgo draw] [dvalid dfail] health_rtl
+aoutan [dvalid dfail] [VALID HEALTH_FAIL] health_out
 .ends hescro
+
+* Bridges switch at 0.8 V, below half of the lowest VDDD, to avoid a late CLK edge at 1.62 V.
+.model health_in adc_bridge(in_low=0.8 in_high=0.8 rise_delay=1n fall_delay=1n)
+.model health_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/health.vvp"]
+.model health_out dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
