@@ -301,12 +301,18 @@ module health_tb;
         fill_alternating(0, 6144, 1'b0);
         put_run(first, length, 1'b1);
         play(0, 6144);
-        if (length < RepeatCutoff) begin
-            expect_true(!fail_seen, "HEALTH_FAIL rose on a run below the cutoff");
+        expect_outcome(length >= RepeatCutoff, first + length, "the run's last bit", first, "a run");
+    endtask
+
+    // Check the outputs after a case that fails at FAIL_SAMPLE, or passes
+    task automatic expect_outcome(input bit failing, input int fail_sample, input string what, input int first,
+                                  input string kind);
+        if (!failing) begin
+            expect_true(!fail_seen, {"HEALTH_FAIL rose on ", kind, " below the cutoff"});
             expect_true(valid_seen && valid_sample == WindowSize, "VALID did not assert after 1024 samples");
             expect_true(valid === 1'b1, "VALID did not stay asserted");
         end else begin
-            expect_fail_at(first + length, "the run's last bit");
+            expect_fail_at(fail_sample, what);
             if (first >= WindowSize)
                 expect_true(valid_seen && valid_sample == WindowSize, "VALID was not asserted before the failure");
             else
@@ -324,18 +330,10 @@ module health_tb;
         // A window one sample too long would count the next bit as well
         fill_alternating(first + WindowSize, 6144 - first - WindowSize, 1'b1);
         play(0, 6144);
-        if (matching < ProportionCutoff) begin
-            expect_true(!fail_seen, "HEALTH_FAIL rose on a window below the cutoff");
-            expect_true(valid_seen && valid_sample == WindowSize, "VALID did not assert after 1024 samples");
-            expect_true(valid === 1'b1, "VALID did not stay asserted");
-        end else begin
-            expect_fail_at(match_sample(first, ProportionCutoff), "the 796th match");
-            if (first >= WindowSize)
-                expect_true(valid_seen && valid_sample == WindowSize, "VALID was not asserted before the failure");
-            else
-                expect_true(!valid_seen, "VALID asserted after a failure in the start-up window");
-            expect_true(valid === 1'b0 && health_fail === 1'b1, "the failure was not held to the end");
-        end
+        if (matching < ProportionCutoff)
+            expect_outcome(1'b0, 0, "", first, "a window");
+        else
+            expect_outcome(1'b1, match_sample(first, ProportionCutoff), "the 796th match", first, "a window");
     endtask
 
     initial begin
