@@ -71,6 +71,8 @@ plots: venv
 	  $(RUN)/wakeup/tt $(RUN)/wakeup/ss $(RUN)/wakeup/ff
 	$(PYTHON) -m model.plots diode doc/diode_iv.png "Chua diode I-V, schematic (diode_iv bench)" \
 	  $(RUN)/diode_iv/tt $(RUN)/diode_iv/ss $(RUN)/diode_iv/ff
+	$(PYTHON) -m model.plots model doc/model_tt.png "Model and transistors at tt, schematic (model bench)" \
+	  $(RUN)/model/tt
 
 signoff: netlists layout venv $(LOGIC)
 	for config in $(CONFIGS); do \

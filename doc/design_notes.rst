@@ -437,3 +437,43 @@ strongarm bench:
 No tail size meets the kick and the decision time together with twice the gate area. A neutraliser
 timed by CK itself, with the same timing on both edges, is the next step. The budget stays on the
 pending list at 5.66 mV.
+
+Model of the core
+-----------------
+
+The model (model/core.py, fitted by model/fit.py in the model bench) first took C1 as the MIM
+part plus an estimated 0.15 pF of devices, the diode as a static curve and the gyrator as a linear
+inductor with its losses at 30 MHz. At tt its centroid of X was 7.5 MHz against the transistors'
+9.0 MHz (16.7%, against at most 15%). The model's spiral about each scroll was right (35 MHz), but
+it stayed longer in each scroll, with 36% of the power below 2 MHz against the transistors' 13%.
+Four causes were found, each by runs at the tt, ss and ff corners:
+
+- The Chua diode's mirrors lag by about 1.1 ns. An AC run of every block on X (the model bench's
+  x_load deck) fits one pole and a capacitor to within 2 to 3%: at the centre the lag adds about
+  0.35 pF to the 0.25 pF of C1, the MIM and the devices together. The model carries the lag as a
+  fourth state, integrated exactly within each step (Lawson's method), because it is shorter than
+  the step that X needs.
+- The diode table ended at +-0.55 V. Beyond it the model held the current constant, while the
+  real diode's current falls to zero towards the rails, so a run with slightly larger alpha or
+  |g_p R| left the attractor and grew without bound. The model's own sweep now runs from rail to
+  rail.
+- The gyrator's shunt loss rises with frequency, from g_p R of -0.21 at 30 MHz to -0.29 at the
+  spiral's 35 MHz and -0.5 at 100 MHz (tt). It decides how fast the core leaves a scroll. The
+  model takes g_p R at the frequency of its own spiral, found again after each change of g_p R.
+- ota_a's linear range is narrower than the swing of V2 (see "ota_a input range"), and ota_b's
+  six cells compress at the swing of Y. With the measured transfer curves of both, the model's
+  spiral lies within 1.5% of the transistors' at tt and ff, and the share below 2 MHz matches.
+  With the curves but with the static diode and the short table, every run left the attractor
+  within a few microseconds.
+
+With the four in place the centroid is within about 1% of the transistors' at tt, 6% at ss and 13%
+at ff in the model bench (``signoff sim signoff/hescro.toml model``, schematic). The centroid of a
+64-sample run of the transistors itself moves by about 5% from one run to another, as two runs of
+the same macro with different saved nodes gave 9.0 and 9.4 MHz.
+
+A million 2 MHz samples first took 122 s. libm's tanh in the servo took longer than the rest of a
+step, and each step waited on the table lookups of the one before. The servo's tanh is now one
+exponential, and eight trajectories run side by side, so that the processor overlaps their
+lookups. The DC sweeps of the diode and of the OTAs needed gmin stepping at most points above MID
+under the kit's ngspice behaviour, which took 4 to 7 minutes a corner; they now run outwards from
+VDDA/2 in 3 mV steps, in 30 to 40 s.

@@ -74,12 +74,46 @@ def diode(folders, target, title):
     _save(figure, axes, target, title)
 
 
-KINDS = {"phase": phase, "wakeup": wakeup, "diode": diode}
+def spectrum(signal, interval, smooth=9):
+    """One-sided power spectrum of signal (Hann window), smoothed over smooth bins, normalized."""
+    power = np.abs(np.fft.rfft((signal - np.mean(signal)) * np.hanning(len(signal)))) ** 2
+    power = np.convolve(power, np.ones(smooth) / smooth, mode="same")
+    return np.fft.rfftfreq(len(signal), interval), power / np.sum(power)
+
+
+def model(folders, target, title):
+    """The model's X against the transistors' in time and in spectrum, from a model run folder."""
+    columns = waveform.read(Path(folders[0]) / "compare.txt", ["transistors", "model"])
+    time = columns["time"]
+    interval = time[1] - time[0]
+    figure, (trace, power) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=100)
+
+    # 2 us of each
+    shown = time <= 2e-6
+    trace.plot(time[shown] * 1e6, columns["transistors"][shown] * 1e3, linewidth=0.7, label="transistors")
+    trace.plot(time[shown] * 1e6, columns["model"][shown] * 1e3, linewidth=0.7, label="model")
+    trace.set_xlabel("time (us)")
+    trace.set_ylabel("X - MID (mV)")
+    trace.legend(fontsize=8)
+
+    # spectra of the whole window
+    for name in ("transistors", "model"):
+        frequency, share = spectrum(columns[name], interval)
+        keep = (frequency > 0) & (frequency <= 100e6)
+        power.semilogy(frequency[keep] * 1e-6, share[keep], linewidth=0.7, label=name)
+    power.set_xlabel("frequency (MHz)")
+    power.set_ylabel("share of the power")
+    power.legend(fontsize=8)
+    power.grid(True, linewidth=0.3)
+    _save(figure, trace, target, title)
+
+
+KINDS = {"phase": phase, "wakeup": wakeup, "diode": diode, "model": model}
 
 
 def main():
     if len(sys.argv) < 5 or sys.argv[1] not in KINDS:
-        raise SystemExit("usage: python -m model.plots phase|wakeup|diode OUTPUT_PNG TITLE RUN_FOLDER...")
+        raise SystemExit("usage: python -m model.plots phase|wakeup|diode|model OUTPUT_PNG TITLE RUN_FOLDER...")
     kind, target, title, folders = sys.argv[1], Path(sys.argv[2]), sys.argv[3], sys.argv[4:]
     if kind == "phase":
         phase(folders[0], target, title)

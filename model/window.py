@@ -22,16 +22,16 @@ PREFILTER = 0.45e-6 / 16e-9
 WIDTH = 0.07 / 0.14
 
 
-def diode_table(folder):
-    """Normalized diode curve (u, R i / Vk) and the knee voltage from a diode_iv run."""
+def diode_table(folder, names=("diode_iv.txt",)):
+    """Normalized diode curve (u, R i / Vk) and the knee voltage from a diode_iv run.
+
+    The sweeps in names are merged, the first of a repeated offset kept.
+    """
     folder = Path(folder)
-    columns = waveform.read(folder / "diode_iv.txt", ["idiode", "offset"])
+    sweeps = [waveform.read(folder / name, ["idiode", "offset"]) for name in names]
     r_ohm, ga_r = waveform.need(waveform.figures_of(folder / "run.log"), ["r_ohm", "ga_r"], folder)
-    current = columns["idiode"]
-    offset = columns["offset"]
-    if np.any(np.diff(offset) <= 0):
-        order = np.argsort(offset)
-        offset, current = offset[order], current[order]
+    offset, first = np.unique(np.concatenate([sweep["offset"] for sweep in sweeps]), return_index=True)
+    current = np.concatenate([sweep["idiode"] for sweep in sweeps])[first]
 
     # current into the diode, so that the inner slope is negative
     drawn = -current * r_ohm
