@@ -146,6 +146,104 @@ of hold slack over the slow and fast corners with a 5% derate (flow bench). The 
 (tb/health_tb.sv) drives it with 20000 raw bits of the model and with stuck, biased and cutoff-edge
 streams, and the reset test (tb/reset_tb.sv) checks that no output is unknown from power-up.
 
+Model of the core
+-----------------
+
+The model (model/core.py) integrates the three normalized Chua equations with a fourth state for
+the lag of the diode's mirrors, the servo on REF, the comparator's offset and the 2 MHz sampling.
+The model bench fits every parameter from its own block runs at the corner it runs at: the diode's
+I-V from rail to rail, one pole and a capacitor at X from an AC run of every block on X, the
+gyrator's inductance and losses, the transfer curves of ota_a and ota_b, and the comparator's
+offset from a slow ramp. It then compares the spectral centroid of X with a 64-sample run of the
+transistor macro and draws a million raw bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fitted parameter
+     - tt
+     - ss
+     - ff
+   * - alpha
+     - 12.89
+     - 13.57
+     - 12.33
+   * - beta
+     - 17.26
+     - 14.43
+     - 17.79
+   * - gamma
+     - 0.037
+     - 0.036
+     - 0.042
+   * - g_p R at the spiral's frequency
+     - -0.262
+     - -0.048
+     - -0.449
+   * - Ga R
+     - -1.606
+     - -1.429
+     - -1.688
+   * - C1 with the devices at X (pF)
+     - 0.250
+     - 0.266
+     - 0.232
+   * - inductance L (uH)
+     - 4.72
+     - 7.64
+     - 3.34
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - centroid of X, model against transistors (%)
+     - at most 15 at tt
+     - 0.57
+     - 6.0
+     - 13.7
+   * - centroid of X, model and transistors (MHz)
+     -
+     - 8.92, 8.97
+     - 4.58, 4.32
+     - 15.61, 18.08
+   * - largest Lyapunov exponent, Rosenstein (1/us)
+     - at least 0.01, stretch
+     - 19.0
+     - 10.2
+     - 35.0
+   * - 0-1 test K, a million samples
+     - at least 0.9, stretch
+     - 0.996
+     - 0.997
+     - 0.998
+   * - min-entropy per raw bit, most common value with its 99% bound
+     - at least 0.9, stretch
+     - 0.970
+     - 0.954
+     - 0.980
+   * - ones fraction, a million model bits
+     -
+     - 0.491
+     - 0.485
+     - 0.494
+   * - time for a million samples (s)
+     -
+     - 23
+     - 19
+     - 29
+
+These figures come from the model bench on the schematic (``signoff sim signoff/hescro.toml model
+--corner tt``, ss and ff). The min-entropy is taken as NIST SP 800-90B, Section 6.3.1, gives it.
+At tt the model's ones fraction moves from 0.500 to 0.481 as the comparator's offset goes from -15
+to +15 mV, and from 0.494 to 0.481 as ota_a's offset moves by -5 and +5 mV.
+
+.. image:: model_tt.png
+
 Layout
 ------
 

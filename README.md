@@ -13,8 +13,11 @@ Every analog block is built from transistors of the kit, and the macro runs in n
 typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua diode and R) is
 drawn in Magic by layout/nrcore.tcl and signed off alone, extracted, by signoff/nrcore.toml. The
 macro's benches still simulate nrcore's schematic, because with the extracted nrcore the core stays
-in one scroll at ss (doc/design_notes.rst, "Extracted core in the macro"). The health test that gates VALID is not built yet, so VALID and
-HEALTH_FAIL are held low.
+in one scroll at ss (doc/design_notes.rst, "Extracted core in the macro"). A SystemVerilog health
+test (rtl/health.sv) runs the repetition-count and adaptive-proportion tests on RAW and gates VALID.
+In the macro's benches ngspice runs it through d_cosim and Icarus Verilog, and the stock OpenROAD
+flow places and routes it on sky130hd. A numba model of the core (model/core.py), fitted to block
+runs at each corner, gives the figures that need a million samples.
 
 ```
  PD_N, CLK -> pdctl --PD, HVY, HX--> every block
@@ -51,6 +54,16 @@ the second table.
 | time above MID, own row | bits | 0.45 to 0.55 | 0.488 | 0.533 | 0.485 | met, schematic |
 | outer swing (V), own row | bits | at least 0.17 | 0.291 | 0.188 | 0.428 | met, schematic |
 | dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.364 | 0.547 | 0.572 | met, schematic |
+| centroid of X, model against transistors (%) | model | at most 15 at tt | 0.57 | 6.0 | 13.7 | met, model and schematic |
+| Lyapunov exponent (1/us), stretch | model | at least 0.01 | 19.0 | 10.2 | 35.0 | met, model |
+| 0-1 test K, stretch | model | at least 0.9 | 0.996 | 0.997 | 0.998 | met, model |
+| min-entropy per raw bit, stretch | model | at least 0.9 | 0.970 | 0.954 | 0.980 | met, model |
+| health testbench failures | logic | 0 | 0 | | | met, model bits |
+| samples before VALID | logic | at least 1024 | 1024 | | | met, model bits |
+| unknown outputs after reset | logic_reset | 0 | 0 | | | met |
+| routing violations | flow | 0 | 0 | | | met, stock flow |
+| worst setup slack (ns) | flow | at least 0 | 144.6 | | | met, stock flow |
+| worst hold slack (ns) | flow | at least 0 | 0.107 | | | met, stock flow |
 
 nrcore drawn and extracted (capacitance only), from `signoff run signoff/nrcore.toml`: zero DRC
 errors in the KLayout and Magic decks, LVS match, area 6390 um2.
@@ -62,8 +75,8 @@ errors in the KLayout and Magic decks, LVS match, area 6390 um2.
 | diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
 
 Ten mismatch seeds of the bits bench at tt give ones fractions from 0.41 to 0.58
-(doc/bits_mismatch.rst). The rows of the model, the health test and its flow are not measured yet.
-Every row or part that is not met or not built stands in `signoff/pending` with its reason.
+(doc/bits_mismatch.rst). In the model bench a million samples of the model take about 15 to 29 s.
+The logic and flow rows run once, not at each corner. Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
 ![X against V2 at tt](doc/x_v2_tt.png)
 
@@ -106,7 +119,9 @@ The project needs these tools on PATH:
 | xschem | netlists the leaf cells |
 | magic | draws nrcore with the kit's device generators |
 | ngspice | simulates the benches |
-| python3 | measurement code, in a virtual environment built from requirements.txt |
+| python3 | measurement code and the model, in a virtual environment built from requirements.txt |
+| iverilog, vvp | the health test's testbenches, and its d_cosim run in the macro |
+| yosys, openroad | the stock OpenROAD flow of the health test, from `$FLOW_HOME` |
 
 The sky130A kit must lie under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the
@@ -121,7 +136,10 @@ macro is not signed off.
 | layout/ | the Magic Tcl script that draws nrcore, and the script for its picture |
 | sweeps/ | configurations of the records made outside CI |
 | benches/ | ngspice testbenches |
-| model/ | measurement code for the bench results |
+| model/ | measurement code for the bench results, and the model of the core |
+| rtl/ | the health test in SystemVerilog |
+| tb/ | the health test's testbenches |
+| flow/ | the health test's constraints and its script for the stock OpenROAD flow |
 | tests/ | pytest tests of the measurement code |
 | signoff/ | the configurations (hescro, and nrcore of kind analog), the copy of the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review and plots |
