@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlists clean clean-netlists venv test pytest signoff macro plots bits_mismatch crossings window \
-  comparator_mismatch
+  comparator_mismatch refwatch_mismatch
 
 all: netlists
 
@@ -95,8 +95,8 @@ build/layout/nrcore.gds: layout/nrcore.tcl
 build/netlist/nrcore.spice: spice/nrcore.spice build/netlist/bias.spice build/netlist/diode.spice
 	cat $^ > $@
 
-# Records outside CI: bits and comparator offset over mismatch seeds, crossings of the ranges, the
-# chaotic window
+# Records outside CI: bits, comparator offset and REF window threshold over mismatch seeds, crossings
+# of the ranges, the chaotic window
 SIM = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim
 CROSSINGS := ss_cold,ss_hot,ff_hot_low,tt_rc_high,tt_rc_low
 
@@ -111,6 +111,12 @@ comparator_mismatch: netlists layout venv $(LOGIC)
 	  --out build/comparator_mismatch || status=$$?; \
 	$(PYTHON) -m model.spread build/comparator_mismatch/spec/strongarm offset_mv doc/comparator_mismatch.rst \
 	  "Comparator offset over thirty mismatch samples at tt" && exit $$status
+
+refwatch_mismatch: netlists layout venv
+	status=0; $(SIM) sweeps/refwatch_mismatch.toml refwatch --corner tt --samples 30 -j $(JOBS) \
+	  --out build/refwatch_mismatch || status=$$?; \
+	$(PYTHON) -m model.spread build/refwatch_mismatch/spec/refwatch thr_hi_mv doc/refwatch_mismatch.rst \
+	  "REF window threshold over thirty mismatch samples at tt" && exit $$status
 
 crossings: netlists layout venv $(LOGIC)
 	# Write the record even where rows are missed, then fail with the simulation's status.

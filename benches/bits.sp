@@ -22,7 +22,7 @@ chf health_fail 0 5f
 
 .control
 set num_threads=1
-save v(xdut.x) v(xdut.v2) v(xdut.mid) v(xdut.xcore.ref) v(raw) v(clk) v(pd_n) v(valid) v(health_fail) i(vdda)
+save v(vdda) v(xdut.x) v(xdut.v2) v(xdut.mid) v(xdut.xcore.ref) v(xdut.refout) v(raw) v(clk) v(pd_n) v(valid) v(health_fail) i(vdda)
 tran 1n 44.6u
 meas tran idd_avg avg i(vdda) from=12.25u to=44.25u
 let idd_active_ma = -idd_avg * 1e3
@@ -33,6 +33,21 @@ meas tran valid_max_v max v(valid) from=10.1u to=44.6u
 meas tran health_fail_max_v max v(health_fail) from=10.1u to=44.6u
 echo "valid_max_v = $&valid_max_v"
 echo "health_fail_max_v = $&health_fail_max_v"
+
+* REF window output over the samples, and its time high from the release on. The window's
+* first stage takes about a microsecond to recover from MIDG's rise, too short for the health
+* test's 16-sample hold.
+meas tran ref_alarm_max_v max v(xdut.refout) from=12.25u to=44.6u
+let last = length(time) - 1
+set last = "$&last"
+let step = time[1,$last] - time[0,$last - 1]
+let alarm = v(xdut.refout)
+let supply = v(vdda)
+let alarm_high = alarm[1,$last] gt supply[1,$last]/2
+let released = time[1,$last] gt 10.1u
+let ref_alarm_high_us = mean(step * alarm_high * released) * length(step) * 1e6
+echo "ref_alarm_max_v = $&ref_alarm_max_v"
+echo "ref_alarm_high_us = $&ref_alarm_high_us"
 
 * diode reference against MID where the samples start and end
 let ref_offset = v(xdut.xcore.ref) - v(xdut.mid)

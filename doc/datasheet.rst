@@ -85,7 +85,8 @@ let-go the servo low-passes X (450 kOhm and 1 pF) and integrates its difference 
 by a few millivolts at a typical die and by up to about 10 mV across mismatch samples (bits_mismatch
 record). The servo corrects an offset only while the core is chaotic. A die whose combined diode and
 inductor offset exceeds about 17 mV falls into the periodic orbit, and a core held in one scroll
-turns into a slow swing between the scrolls. The health test must watch REF for both cases.
+turns into a slow swing between the scrolls. In both cases the servo can run REF to the end of its
+range, where the REF window comparator (refwatch) raises the health test's REF alarm.
 
 .. image:: x_v2_tt.png
 
@@ -93,9 +94,12 @@ Health test
 -----------
 
 The health test (rtl/health.sv) is synthesisable SystemVerilog in the VDDD domain, clocked by CLK.
-RAW and pdctl's let-go of X (HXB) reach it through two level shifters (lvlshift). It registers RAW
-on the falling edge of CLK, half a period after the comparator has decided, and runs the two
-continuous tests of NIST SP 800-90B, Section 4.4, with the cutoffs of the specification.
+RAW, pdctl's let-go of X (HXB) and the REF window's output reach it through three level shifters
+(lvlshift). It registers RAW on the falling edge of CLK, half a period after the comparator has
+decided, and runs the two continuous tests of NIST SP 800-90B, Section 4.4, with the cutoffs of the
+specification. A third test fails when the REF window's output has been high for 16 samples in a
+row. It catches a core that the servo has lost, whose raw bits can pass the other two (see
+Known limitations).
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +113,9 @@ continuous tests of NIST SP 800-90B, Section 4.4, with the cutoffs of the specif
    * - adaptive proportion
      - 796 in a window of 1024
      - 796 bits of a window equal the window's first bit
+   * - REF alarm
+     - 16
+     - REF more than 34 to 51 mV from MIDG for 16 samples in a row
 
 Reset is held while PD_N is low or X is held by pdctl, and is released through a two-flop
 synchroniser on the falling edge of CLK. pdctl holds X from power-on until its release sequence
@@ -136,6 +143,9 @@ again.
    * - samples_seen
      - 10
      - samples since reset, up to the end of the start-up window
+   * - alarm_sync, alarm_count
+     - 2, 5
+     - synchroniser of the REF alarm, which is asynchronous to CLK, and its samples high in a row
    * - valid, health_fail
      - 1, 1
      - the outputs, registered
@@ -243,6 +253,42 @@ At tt the model's ones fraction moves from 0.500 to 0.481 as the comparator's of
 to +15 mV, and from 0.494 to 0.481 as ota_a's offset moves by -5 and +5 mV.
 
 .. image:: model_tt.png
+
+REF window comparator
+---------------------
+
+refwatch (xschem/refwatch.sch) compares the servo's REF with MIDG inside the core, and its output
+reaches the health test as the REF alarm. Each side is an lvt pair in weak inversion with its widths in the
+ratio 2.68, so its threshold follows n kT/q and lies between 34 and 51 mV over the corners and the
+supply and temperature range. A second stage and two NOR gates give a full-swing OUT in the VDDA
+domain, which a third level shifter (lvlshift) takes to the health test. While a side is
+tripped it drops one of the eight output units of its mirror, which gives 8 to 13 mV of hysteresis
+and one clean edge for a slowly moving REF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA, VSS
+     - supply
+     - analog supply and ground
+   * - PD, PDB
+     - input
+     - power-down and its complement, VDDA level
+   * - VBN
+     - input
+     - gate voltage of the bias unit (W/L 8/1), parked at VSS in power-down
+   * - REF, MIDG
+     - input
+     - the servo's reference and the filtered mid-rail, gates only
+   * - OUT
+     - output
+     - high while REF - MIDG lies outside the window, held low in power-down
+
+The cell draws 0.16 to 0.37 uA from VDDA while running and below 1 nA in power-down, and it adds
+about 45 fF to REF and to MIDG. Its figures are in the block table under Results.
 
 Layout
 ------
@@ -420,6 +466,42 @@ specification. Figures outside their budget stand in the pending list.
      - 0.46
      - 0.34
      - 5.5
+   * - REF window thresholds, OUT rising (mV)
+     - refwatch
+     - +-30 to +-55
+     - +40.1, -40.2
+     - +33.9, -33.9
+     - +50.7, -50.8
+   * - REF window hysteresis (mV)
+     - refwatch
+     -
+     - 9.8
+     - 9.5
+     - 11.0
+   * - REF window threshold, sigma of 30 samples (mV)
+     - refwatch (make refwatch_mismatch)
+     - at most 4
+     - 3.10
+     -
+     -
+   * - REF window load on REF and on MIDG (fF)
+     - refwatch
+     - at most 50
+     - 43.4
+     - 45.4
+     - 41.7
+   * - REF window supply current, running (uA)
+     - refwatch
+     - at most 1
+     - 0.241
+     - 0.156
+     - 0.371
+   * - REF window supply current, power-down (nA)
+     - refwatch
+     - at most 10
+     - 0.087
+     - 0.078
+     - 0.470
 
 
 Known limitations
@@ -430,10 +512,13 @@ Known limitations
   centre offset, area) from its extracted netlist.
 - At tt with high resistor and capacitor corners, 1.62 V and -40 C, the core falls into the periodic
   orbit (dwell_cv 0.017). The other crossings of the ranges are chaotic (doc/crossings.rst).
-- The servo corrects a combined offset of the diode and ota_a only within about -21 to +17.5 mV.
-  Beyond that, and for a core held in one scroll, the raw bits can still pass simple statistics,
-  so the health test must watch REF.
+- The servo corrects a combined offset of the diode and ota_a only within about -21 to +17.5 mV
+  (model). Beyond that the core falls into the periodic orbit, whose raw bits pass the
+  repetition-count and adaptive-proportion tests. The REF alarm catches it where the servo runs
+  REF out of the window, as it did for planted offsets of +30 and +60 mV at tt, but not for -30
+  and -60 mV, where REF stayed within 23 mV of MID (scratch runs of the bits bench, schematic).
+  The health test therefore cannot tell the periodic orbit from chaos for that sign of offset.
 - The comparator's random offset is sigma 5.66 mV over 30 samples, above the 5 mV budget. It moves
   the ones fraction little.
-- The health test does not yet watch REF. A core held in one scroll turns into a slow swing
-  between the scrolls that passes both tests.
+- After each release the REF window's output is high for about 1 us (tt) while its first stage
+  recovers from MIDG's rise. The health test needs 16 samples in a row, so it ignores this.

@@ -477,3 +477,41 @@ exponential, and eight trajectories run side by side, so that the processor over
 lookups. The DC sweeps of the diode and of the OTAs needed gmin stepping at most points above MID
 under the kit's ngspice behaviour, which took 4 to 7 minutes a corner; they now run outwards from
 VDDA/2 in 3 mV steps, in 30 to 40 s.
+
+REF window comparator lagged the ramp
+-------------------------------------
+
+refwatch flags REF more than about 40 mV from MIDG. The first cut took its tails from VBN as the
+servo does, four W/L 0.42/16 devices in series for about 10 nA. On the bench's ramp of 1.6 mV/us
+the few nanoamperes of imbalance near the threshold charged the first stage's output too slowly,
+so OUT rose 10 to 20 mV past the pair's balance point and the hysteresis grew to between 24 and
+55 mV. Each tail is now one W/L 0.42/8 device (100 nA at tt), and the second stage is two short
+mirror units with a 50 nA sink. About 2 mV of lag is left in each threshold, and the hysteresis is
+8 to 13 mV, half of it from the switched eighth unit of the mirror and the rest from the lag.
+
+REF window threshold over temperature
+-------------------------------------
+
+Each side of refwatch is an lvt pair in weak inversion whose widths differ by 2.68, so its
+threshold is n kT/q ln 2.68. It rises with temperature by a factor of 1.5, from 34 mV at -40 C to
+51 mV at 125 C, and the process corner moves it by about 2 mV. A threshold set by a VBN tail
+current in a res_high_po resistor was measured too. Its product spread by 1.9 between ss at -40 C
+and ff at 125 C, because the constant-gm bias current follows the mobility. The ratio was chosen so
+that the cold and hot ends sit about 4 mV inside the 30 to 55 mV window.
+
+The random part is 3.1 mV sigma over thirty mismatch samples at tt (``make refwatch_mismatch``,
+recorded in the REF window mismatch page). The pair devices are W/L 1.4/2.8 and the mirrors
+0.5/4, which gives 43 fF on each input at tt. With the pair at 1/2 and the mirrors at 0.5/2 the
+sigma was 4.4 mV.
+
+REF window after the release
+----------------------------
+
+With refwatch in the core, the bits bench at tt showed its output high from 10.70 to 11.55 us, 0.6
+to 1.4 us after the release of PD_N at 10.1 us. MID and MIDG rise from VSS to mid-rail within
+about 0.4 us of the release, and the window's first-stage outputs, pulled to VDDA in power-down,
+follow the pairs' common mode down and take about a microsecond at 100 nA to recover. Both sides
+trip together for that time. The health test needs the alarm for 16 samples in a row, so the
+pulse cannot fail it, and it was left in place. The bits bench holds the time high after the
+release to at most 4 us (own row ref_alarm_startup) and the output low over the 64 samples (own
+row ref_alarm_quiet) at every corner.

@@ -220,8 +220,17 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
        for diode offsets from -21 to +17.5 mV. Beyond that it falls into the periodic orbit, whose
        mean has the sign of the offset, and REF is driven further out.
      - high
-     - Open. The ten-seed record shows how often this happens at tt. Nulling the offset during the
-       hold, so that the servo trims only what is left, is the proposed fix.
+     - Open. The ten-seed record shows how often this happens at tt. Scratch runs of the bits
+       bench at tt with an offset planted in series with the diode's reference (an ideal source,
+       never committed) gave the periodic orbit at +30, -30, +60 and -60 mV (dwell_cv 0.007 to
+       0.060, outer swing 0.73 to 0.74 V, ones fractions 0.42 to 0.59), and neither the
+       repetition-count nor the adaptive-proportion test fired. At +30 and +60 mV the servo ran REF
+       to -83 and -108 mV, and the REF alarm (S3) raised HEALTH_FAIL 21 and 19 us after the
+       release. At -30 mV REF drifted only to -23 mV in 150 us, and at -60 mV it stayed within
+       -3 to +6 mV for 100 us, so HEALTH_FAIL stayed low in both. Nulling the offset during the
+       hold, so that the servo trims only what is left, is the proposed fix. An alarm on the outer
+       swing (0.73 V in the periodic orbit against 0.19 to 0.44 V in the double scroll) would
+       catch both signs, if its threshold followed the knee over the corners.
      - bits_mismatch
    * - S2
      - NM started at VDDA after every release, so the mirror stayed off for 3 to 5 us and REF fell
@@ -233,9 +242,13 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
      - With a core that stays in one scroll, the servo makes a slow relaxation oscillation between
        the scrolls that passes the repetition and adaptive-proportion tests.
      - high
-     - Open. A window comparator on REF - MIDG that sets HEALTH_FAIL when REF sits near the end of
-       its range is to be built with the health test, and stands in its pending row.
-     - bits (dwell_cv) at every corner
+     - The REF window comparator (refwatch) raises its output when REF is more than 34 to 51 mV
+       from MIDG over the corners, and the health test fails when that output has been high for
+       16 samples in a row. In the planted +30 and +60 mV runs of S1, HEALTH_FAIL rose 21 and
+       19 us after the release. The planted -30 and -60 mV runs did not move REF out of the
+       window, so the periodic orbit for that sign stays open under S1. Over the 64 samples of a chaotic core the output stays low, and after the release
+       it is high for about 1 us while the window's first stage recovers from MIDG's rise.
+     - refwatch, bits (ref_alarm_quiet, ref_alarm_startup, health_quiet), logic
    * - S4
      - The power-down pull-up on NM leaked 5 nA at ff and 125 C, an input offset of about 25 mV.
      - medium

@@ -4,12 +4,14 @@
 module health #(
     parameter int RepeatCutoff = 41,
     parameter int WindowSize = 1024,
-    parameter int ProportionCutoff = 796
+    parameter int ProportionCutoff = 796,
+    parameter int AlarmHold = 16
 ) (
     input  logic clk,
     input  logic pd_n,
     input  logic let_go,
     input  logic raw,
+    input  logic ref_alarm,
     output logic valid,
     output logic health_fail
 );
@@ -17,6 +19,7 @@ module health #(
     localparam int RepeatBits = $clog2(RepeatCutoff + 1);
     localparam int IndexBits = $clog2(WindowSize);
     localparam int CountBits = $clog2(WindowSize + 1);
+    localparam int AlarmBits = $clog2(AlarmHold + 1);
 
     logic                  run;
     logic [1:0]            run_sync;
@@ -27,9 +30,12 @@ module health #(
     logic [IndexBits-1:0]  window_index;
     logic [CountBits-1:0]  match_count;
     logic [IndexBits-1:0]  samples_seen;
+    logic [1:0]            alarm_sync;
+    logic [AlarmBits-1:0]  alarm_count;
 
     logic [RepeatBits-1:0] repeat_next;
     logic [CountBits-1:0]  match_next;
+    logic [AlarmBits-1:0]  alarm_next;
     logic                  fail_now;
     logic                  started;
 
@@ -62,8 +68,17 @@ module health #(
             match_next = match_count + CountBits'(raw == reference_bit);
     end
 
+    // REF alarm, asynchronous to CLK, so it passes two flops and must last AlarmHold samples
+    always_comb begin
+        if (!alarm_sync[1])
+            alarm_next = '0;
+        else
+            alarm_next = (alarm_count == AlarmBits'(AlarmHold)) ? alarm_count : alarm_count + 1'b1;
+    end
+
     assign fail_now = (repeat_next >= RepeatBits'(RepeatCutoff))
-                    | (match_next >= CountBits'(ProportionCutoff));
+                    | (match_next >= CountBits'(ProportionCutoff))
+                    | (alarm_next >= AlarmBits'(AlarmHold));
     assign started = (samples_seen == IndexBits'(WindowSize - 1));
 
     // Sample RAW on the falling edge, half a period after the comparator decides
@@ -75,6 +90,8 @@ module health #(
             window_index  <= '0;
             match_count   <= '0;
             samples_seen  <= '0;
+            alarm_sync    <= '0;
+            alarm_count   <= '0;
             health_fail   <= 1'b0;
             valid         <= 1'b0;
         end else begin
@@ -82,6 +99,8 @@ module health #(
             repeat_count <= repeat_next;
             match_count  <= match_next;
             window_index <= window_index + 1'b1;
+            alarm_sync   <= {alarm_sync[0], ref_alarm};
+            alarm_count  <= alarm_next;
             if (window_index == '0)
                 reference_bit <= raw;
             if (!started)

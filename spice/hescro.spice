@@ -7,17 +7,18 @@ xpdctl VDDA VSS PD_N CK CLK PD PDB HX HXB HVY HVYB pdctl
 xclk VDDA VSS CLK PD CK clkbuf
 
 * core, mid-rail and sampler
-xcore VDDA VSS PD PDB HX HXB HVY HVYB MID X V2 Y VBP core
+xcore VDDA VSS PD PDB HX HXB HVY HVYB MID X V2 Y VBP REFOUT core
 xmid VDDA VSS PD PDB VBP MID midbuf
 xsa VDDA VSS CK X MID RAW strongarm
 
-* RAW and the let-go of X into the VDDD domain
+* RAW, the let-go of X and the REF window into the VDDD domain
 xlsraw VDDA VDDD VSS RAW RAWD lvlshift
 xlsgo VDDA VDDD VSS HXB LETGO lvlshift
+xlsref VDDA VDDD VSS REFOUT REFOUTD lvlshift
 
 * health test, its SystemVerilog run by Icarus through d_cosim
-aindig [CLK PD_N LETGO RAWD] [dclk dpdn dletgo draw] health_in
-ahealth [dclk dpdn dletgo draw] [dvalid dfail] health_rtl
+aindig [CLK PD_N LETGO RAWD REFOUTD] [dclk dpdn dletgo draw dref] health_in
+ahealth [dclk dpdn dletgo draw dref] [dvalid dfail] health_rtl
 aoutan [dvalid dfail] [VALID HEALTH_FAIL] health_out
 .ends hescro
 

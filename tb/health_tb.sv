@@ -7,6 +7,7 @@ module health_tb;
     localparam int RepeatCutoff = 41;
     localparam int WindowSize = 1024;
     localparam int ProportionCutoff = 796;
+    localparam int AlarmHold = 16;
     localparam int MinimumModelBits = 20000;
     localparam int MaxBits = 65536;
     localparam int ShownMismatches = 5;
@@ -15,6 +16,7 @@ module health_tb;
     logic pd_n = 1'b0;
     logic let_go = 1'b0;
     logic raw = 1'b0;
+    logic ref_alarm = 1'b0;
     logic valid;
     logic health_fail;
 
@@ -23,6 +25,7 @@ module health_tb;
         .pd_n(pd_n),
         .let_go(let_go),
         .raw(raw),
+        .ref_alarm(ref_alarm),
         .valid(valid),
         .health_fail(health_fail)
     );
@@ -42,6 +45,7 @@ module health_tb;
     bit model_bits [0:MaxBits-1];
     int model_length = 0;
     bit stream [0:MaxBits-1];
+    bit alarm_stream [0:MaxBits-1];
     int first_valid_sample = 0;
 
     // Reference state, reset with the pins
@@ -53,6 +57,8 @@ module health_tb;
     int run_length;
     bit window_reference;
     int window_matches;
+    bit [1:0] alarm_delay;
+    int alarm_length;
 
     // Outputs seen since the last reset, in samples registered
     bit valid_seen = 1'b0;
@@ -65,14 +71,17 @@ module health_tb;
         samples = 0;
         expect_valid = 1'b0;
         expect_fail = 1'b0;
+        alarm_delay = 2'b00;
+        alarm_length = 0;
         valid_seen = 1'b0;
         valid_sample = 0;
         fail_seen = 1'b0;
         fail_sample = 0;
     endtask
 
-    // Apply one sample to both tests as the standard words them
-    task automatic reference_sample(input bit value);
+    // Apply one sample to both tests as the standard words them, and the REF alarm after its
+    // two synchroniser flops
+    task automatic reference_sample(input bit value, input bit alarm);
         if (samples == 0 || value != run_value) begin
             run_value = value;
             run_length = 1;
@@ -91,6 +100,11 @@ module health_tb;
         if (window_matches >= ProportionCutoff)
             expect_fail = 1'b1;
 
+        alarm_length = alarm_delay[1] ? alarm_length + 1 : 0;
+        alarm_delay = {alarm_delay[0], alarm};
+        if (alarm_length >= AlarmHold)
+            expect_fail = 1'b1;
+
         samples = samples + 1;
         expect_valid = !expect_fail && samples >= WindowSize;
     endtask
@@ -102,7 +116,7 @@ module health_tb;
         else if (settle < 2)
             settle = settle + 1;
         else
-            reference_sample(raw);
+            reference_sample(raw, ref_alarm);
     end
 
     always @(negedge pd_n or negedge let_go)
@@ -165,16 +179,17 @@ module health_tb;
         $display("phase: %s", name);
     endtask
 
-    // Drive RAW after a rising edge, for the next falling edge
-    task automatic drive(input bit value);
+    // Drive RAW and the REF alarm after a rising edge, for the next falling edge
+    task automatic drive(input bit value, input bit alarm);
         @(posedge clk);
         #(Period / 8);
         raw = value;
+        ref_alarm = alarm;
     endtask
 
     task automatic play(input int first, input int count);
         for (int index = first; index < first + count; index++)
-            drive(stream[index]);
+            drive(stream[index], alarm_stream[index]);
     endtask
 
     // Release both pins, then wait out the synchroniser so that the next drive is sample 0
@@ -193,6 +208,8 @@ module health_tb;
         pd_n = 1'b0;
         let_go = 1'b0;
         begin_phase(name);
+        for (int index = 0; index < MaxBits; index++)
+            alarm_stream[index] = 1'b0;
         #1;
         expect_true(valid === 1'b0 && health_fail === 1'b0, "outputs did not clear at once in power-down");
         repeat (3) @(posedge clk);
@@ -336,6 +353,27 @@ module health_tb;
             expect_outcome(1'b1, match_sample(first, ProportionCutoff), "the 796th match", first, "a window");
     endtask
 
+    // REF alarm high for LENGTH samples from sample FIRST, on model bits
+    task automatic alarm_case(input int length, input int first, input string name);
+        restart(name);
+        copy_model(0, 6144, 20000 - 6144);
+        for (int index = first; index < first + length; index++)
+            alarm_stream[index] = 1'b1;
+        play(0, 6144);
+        expect_outcome(length >= AlarmHold, first + AlarmHold + 2, "the alarm's 16th sample", first,
+                       "a REF alarm");
+    endtask
+
+    // REF alarm toggling every 8 samples must not add up
+    task automatic alarm_chatter_case(input string name);
+        restart(name);
+        copy_model(0, 6144, 20000 - 6144);
+        for (int index = 0; index < 6144; index++)
+            alarm_stream[index] = index[3];
+        play(0, 6144);
+        expect_outcome(1'b0, 0, "", 0, "a chattering REF alarm");
+    endtask
+
     initial begin
         int ones;
 
@@ -408,6 +446,13 @@ module health_tb;
         window_case(ProportionCutoff, 0, "796 matches in the start-up window");
         window_case(ProportionCutoff - 1, 2 * WindowSize, "795 matches in the third window");
         window_case(ProportionCutoff, 2 * WindowSize, "796 matches in the third window");
+
+        // REF alarm edges, each pulse seen two samples late through the synchroniser
+        alarm_case(AlarmHold - 1, 300, "REF alarm for 15 samples in the start-up window");
+        alarm_case(AlarmHold, 300, "REF alarm for 16 samples in the start-up window");
+        alarm_case(AlarmHold - 1, 2500, "REF alarm for 15 samples after VALID");
+        alarm_case(AlarmHold, 2500, "REF alarm for 16 samples after VALID");
+        alarm_chatter_case("REF alarm chattering every 8 samples");
 
         begin_phase("end");
         $display("failures = %0d", failures);

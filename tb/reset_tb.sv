@@ -12,6 +12,7 @@ module reset_tb;
     logic [Cases-1:0] pd_n = 3'b0xx;
     logic [Cases-1:0] let_go = 3'b0xx;
     logic [Cases-1:0] raw;
+    logic [Cases-1:0] ref_alarm;
     logic [Cases-1:0] valid;
     logic [Cases-1:0] health_fail;
     bit [Cases-1:0] checking = '0;
@@ -26,6 +27,7 @@ module reset_tb;
             .pd_n(pd_n[unit]),
             .let_go(let_go[unit]),
             .raw(raw[unit]),
+            .ref_alarm(ref_alarm[unit]),
             .valid(valid[unit]),
             .health_fail(health_fail[unit])
         );
@@ -72,7 +74,8 @@ module reset_tb;
         checking[2] = 1'b1;
     end
 
-    // Raw bits from a fixed-seed xorshift32, unknown until the core is let go
+    // Raw bits from a fixed-seed xorshift32 and a quiet REF alarm, both unknown until the core is
+    // let go
     bit [31:0] random_state = 32'h1d87_2b41;
 
     always @(posedge clk) begin
@@ -80,8 +83,10 @@ module reset_tb;
         random_state ^= random_state << 13;
         random_state ^= random_state >> 17;
         random_state ^= random_state << 5;
-        for (int unit = 0; unit < Cases; unit++)
+        for (int unit = 0; unit < Cases; unit++) begin
             raw[unit] <= (pd_n[unit] === 1'b1 && let_go[unit] === 1'b1) ? random_state[unit] : 1'bx;
+            ref_alarm[unit] <= (pd_n[unit] === 1'b1 && let_go[unit] === 1'b1) ? 1'b0 : 1'bx;
+        end
     end
 
     // Clock, from 1 us after power-up

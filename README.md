@@ -7,7 +7,8 @@ StrongARM comparator samples the small-capacitor node X against the mid-rail MID
 edge of the 2 MHz clock, and a latch holds the raw bit on RAW. From the release of PD_N the core
 reaches chaos in both scrolls within 2 us. A slow servo moves the Chua diode's reference (REF)
 until the mean of X sits on the mid-rail, so the ones fraction does not follow the random offsets
-of the diode and of the inductor's transconductor.
+of the diode and of the inductor's transconductor. A window comparator (refwatch) raises the
+health test's REF alarm when the servo has run REF to the end of its range.
 
 Every analog block is built from transistors of the kit, and the macro runs in ngspice at the
 typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua diode and R) is
@@ -105,6 +106,7 @@ Records made outside CI, each with its generator:
 |---|---|
 | `make bits_mismatch` | bits bench at tt over ten fixed mismatch seeds, doc/bits_mismatch.rst |
 | `make comparator_mismatch` | strongarm bench at tt over thirty fixed mismatch seeds, doc/comparator_mismatch.rst |
+| `make refwatch_mismatch` | refwatch bench at tt over thirty fixed mismatch seeds, doc/refwatch_mismatch.rst |
 | `make crossings` | block benches and the bits bench at the crossings of the ranges, doc/crossings.rst |
 | `make window` | chaotic window of the normalized core with the measured diode and gyrator, doc/window.png |
 | `make layout` | nrcore's GDS in build/layout, drawn by Magic |
