@@ -34,10 +34,10 @@ meas tran health_fail_max_v max v(health_fail) from=10.1u to=44.6u
 echo "valid_max_v = $&valid_max_v"
 echo "health_fail_max_v = $&health_fail_max_v"
 
-* REF window output over the samples, and its time high from the release on. The window's
-* first stage takes about a microsecond to recover from MIDG's rise, too short for the health
-* test's 16-sample hold.
-meas tran ref_alarm_max_v max v(xdut.refout) from=12.25u to=44.6u
+* REF window output from the 16th sample on, and its time high from the release on. The window's
+* first stage takes 0.5 to 1.6 us to recover from MIDG's rise, which can reach past the first
+* samples but is too short for the health test's 16-sample hold.
+meas tran ref_alarm_max_v max v(xdut.refout) from=20.25u to=44.6u
 let last = length(time) - 1
 set last = "$&last"
 let step = time[1,$last] - time[0,$last - 1]

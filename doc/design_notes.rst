@@ -512,6 +512,11 @@ to 1.4 us after the release of PD_N at 10.1 us. MID and MIDG rise from VSS to mi
 about 0.4 us of the release, and the window's first-stage outputs, pulled to VDDA in power-down,
 follow the pairs' common mode down and take about a microsecond at 100 nA to recover. Both sides
 trip together for that time. The health test needs the alarm for 16 samples in a row, so the
-pulse cannot fail it, and it was left in place. The bits bench holds the time high after the
-release to at most 4 us (own row ref_alarm_startup) and the output low over the 64 samples (own
-row ref_alarm_quiet) at every corner.
+pulse cannot fail it, and it was left in place.
+
+The own row ref_alarm_quiet first held the output low from the first sample at 12.25 us. In the
+clean-clone run the pulse at ss lasted 1.56 us and was still high at 12.5 us, so the row failed
+there on the pulse and not on a REF excursion (REF ended 2.6 mV from MID). The row now holds the
+output low from the 16th sample (20.25 us) on, and the own row ref_alarm_startup holds the pulse to
+at most 4 us, half of the health test's hold, at every corner. The pulse was 0.85 us at tt, 1.56 us
+at ss and 0.49 us at ff in that run.
