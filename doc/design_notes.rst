@@ -520,3 +520,13 @@ there on the pulse and not on a REF excursion (REF ended 2.6 mV from MID). The r
 output low from the 16th sample (20.25 us) on, and the own row ref_alarm_startup holds the pulse to
 at most 4 us, half of the health test's hold, at every corner. The pulse was 0.85 us at tt, 1.56 us
 at ss and 0.49 us at ff in that run.
+
+Level shifter leakage in power-down
+-----------------------------------
+
+The power-down current at ff, 1.98 V and 125 C rose from 0.804 to 0.949 uA, against at most 1 uA,
+when the level shifters of the health test came in. RAW stays high in power-down, so the input
+inverter of its level shifter leaked through its off PMOS, W/L 0.84/0.15, with the whole VDDA
+across it. With that level shifter replaced by a resistor, a scratch run of the pd bench at ff
+gave 0.805 uA. Both devices of the input inverter are now 1 um long, and the pd bench at ff gives
+0.805 uA again.

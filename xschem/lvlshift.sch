@@ -10,18 +10,18 @@ C {iopin.sym} -300 -270 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -300 -210 0 0 {name=p4 lab=IN}
 C {opin.sym} -300 -180 0 0 {name=p5 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MIN L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=INB}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 120 -270 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 -300 0 0 {name=l4 lab=VSS}
-T {input inverter on VDDA} 140 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MIP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {input inverter on VDDA, L 1 to cut its leakage in power-down at ff and 125 C} 140 -260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MIP L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l5 lab=INB}
 C {lab_pin.sym} 480 -300 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 520 -270 0 0 {name=l7 lab=VDDA}
 C {lab_pin.sym} 520 -300 0 0 {name=l8 lab=VDDA}
-T {input inverter on VDDA} 540 -260 0 0 0.15 0.15 {}
+T {input inverter on VDDA, L 1 as MIN} 540 -260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 0 {name=l9 lab=NB}
 C {lab_pin.sym} 880 -300 0 0 {name=l10 lab=IN}
