@@ -150,9 +150,10 @@ again.
      - 1, 1
      - the outputs, registered
 
-The stock OpenROAD flow on sky130hd (flow/run.py) places 228 cells, 67 of them taps, in a core of
-4755 um2 inside an 80 um by 80 um die, with 0 routing violations and 144.6 ns of setup and 0.107 ns
-of hold slack over the slow and fast corners with a 5% derate (flow bench). The testbench
+The stock OpenROAD flow on sky130hd (flow/run.py) places 253 cells, 67 of them taps, in a core of
+4755 um2 inside an 80 um by 80 um die, with 0 routing violations and 145.2 ns of setup and 0.104 ns
+of hold slack over the slow and fast corners with a 5% derate (flow bench, in the clean-clone
+.ci/run). The testbench
 (tb/health_tb.sv) drives it with 20000 raw bits of the model and with stuck, biased and cutoff-edge
 streams, and the reset test (tb/reset_tb.sv) checks that no output is unknown from power-up.
 
@@ -213,18 +214,18 @@ transistor macro and draws a million raw bits.
      - ff
    * - centroid of X, model against transistors (%)
      - at most 15 at tt
-     - 0.57
-     - 6.0
-     - 13.7
+     - 2.4
+     - 7.9
+     - 10.3
    * - centroid of X, model and transistors (MHz)
      -
-     - 8.92, 8.97
-     - 4.58, 4.32
-     - 15.61, 18.08
+     - 8.92, 9.14
+     - 4.61, 4.27
+     - 15.61, 17.40
    * - largest Lyapunov exponent, Rosenstein (1/us)
      - at least 0.01, stretch
      - 19.0
-     - 10.2
+     - 10.3
      - 35.0
    * - 0-1 test K, a million samples
      - at least 0.9, stretch
@@ -234,21 +235,23 @@ transistor macro and draws a million raw bits.
    * - min-entropy per raw bit, most common value with its 99% bound
      - at least 0.9, stretch
      - 0.970
-     - 0.954
+     - 0.957
      - 0.980
    * - ones fraction, a million model bits
      -
      - 0.491
-     - 0.485
+     - 0.486
      - 0.494
    * - time for a million samples (s)
      -
-     - 23
-     - 19
-     - 29
+     - 24
+     - 16
+     - 26
 
-These figures come from the model bench on the schematic (``signoff sim signoff/hescro.toml model
---corner tt``, ss and ff). The min-entropy is taken as NIST SP 800-90B, Section 6.3.1, gives it.
+These figures come from the model bench on the schematic in the whole ``signoff run
+signoff/hescro.toml`` of a clean-clone .ci/run. The transistors' centroid comes from a 64-sample
+run and moves by a few percent between runs: an earlier clean-clone run gave 0.57% (tt), 6.0% (ss)
+and 13.7% (ff) against the model. The min-entropy is taken as NIST SP 800-90B, Section 6.3.1, gives it.
 At tt the model's ones fraction moves from 0.500 to 0.481 as the comparator's offset goes from -15
 to +15 mV, and from 0.494 to 0.481 as ota_a's offset moves by -5 and +5 mV.
 
@@ -346,6 +349,12 @@ specification. Figures outside their budget stand in the pending list.
      - +-50
      - +-34
      - +-74
+   * - ota_a (otasym) input range, gm within 10% (mV)
+     - ota
+     - +-150
+     - +-50
+     - +-36
+     - +-70
    * - ota output conductance (uS)
      - ota
      -
@@ -520,5 +529,9 @@ Known limitations
   The health test therefore cannot tell the periodic orbit from chaos for that sign of offset.
 - The comparator's random offset is sigma 5.66 mV over 30 samples, above the 5 mV budget. It moves
   the ones fraction little.
+- Three block budgets of the plan are missed, each after three recorded attempts (design notes):
+  the gyrator's losses (gamma 0.035 to 0.042 against 0.02), the bias's c at ss (4.4% below
+  typical against 4%), and ota_a's input range (+-36 to +-70 mV against +-150 mV). The macro
+  meets its rows with them, and the model is fitted with the measured losses.
 - After each release the REF window's output is high for about 1 us (tt) while its first stage
   recovers from MIDG's rise. The health test needs 16 samples in a row, so it ignores this.

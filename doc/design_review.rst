@@ -159,13 +159,14 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
      - Any DC asymmetry between the diode centre and the inductor's reference tilts the attractor,
        so the cause is removed where it acts: the servo moves the diode's reference until the mean
        of X sits on MIDG (design notes, "Scroll occupancy against core offsets"). Time above MID
-       is 0.488 (tt), 0.533 (ss) and 0.485 (ff), and the ones fraction 0.578, 0.563 and 0.406, in
-       the clean-clone sign-off run.
+       is 0.485 (tt), 0.544 (ss) and 0.484 (ff), and the ones fraction 0.500, 0.531 and 0.406, in
+       the clean-clone sign-off run (schematic).
      - bits (own row scroll_balance, 0.45 to 0.55, and ones_fraction) at every corner
    * - 2
      - The outer swing is 0.19 V at ss against the 0.15 V band edge.
      - medium
-     - The swing is printed at every corner: 0.291 V (tt), 0.188 V (ss) and 0.428 V (ff). It
+     - The swing is printed at every corner: 0.293 V (tt), 0.193 V (ss) and 0.428 V (ff) in the
+       clean-clone sign-off run (schematic). It
        follows the diode pair's knee, which is near weak inversion and so falls with temperature.
        Not changed. The own row outer_swing holds at least 0.17 V at every corner.
      - bits (own row outer_swing), bits_mismatch record
@@ -246,8 +247,10 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
        from MIDG over the corners, and the health test fails when that output has been high for
        16 samples in a row. In the planted +30 and +60 mV runs of S1, HEALTH_FAIL rose 21 and
        19 us after the release. The planted -30 and -60 mV runs did not move REF out of the
-       window, so the periodic orbit for that sign stays open under S1. Over the 64 samples of a chaotic core the output stays low, and after the release
-       it is high for about 1 us while the window's first stage recovers from MIDG's rise.
+       window, so the periodic orbit for that sign stays open under S1. Over the 64 samples of a
+       chaotic core the output stays low, and after the release it is high for 0.84 us (tt),
+       1.57 us (ss) and 0.49 us (ff) in the clean-clone sign-off run (schematic) while the
+       window's first stage recovers from MIDG's rise.
      - refwatch, bits (ref_alarm_quiet, ref_alarm_startup, health_quiet), logic
    * - S4
      - The power-down pull-up on NM leaked 5 nA at ff and 125 C, an input offset of about 25 mV.

@@ -41,30 +41,40 @@ the second table.
 
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| wake-up (us) | wakeup | at most 2 | 0.93 | 1.19 | 0.87 | met, schematic |
-| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.578 | 0.563 | 0.406 | met, schematic; extracted core not in the macro |
-| scroll changes, 64 samples | bits | at least 64 at tt | 276 | | | met, schematic |
-| dwell spread (dwell_cv) | bits | at least 0.3 | 0.564 | 0.575 | 0.494 | met, schematic |
+| wake-up (us) | wakeup | at most 2 | 0.93 | 1.11 | 0.87 | met, schematic |
+| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.500 | 0.531 | 0.406 | met, schematic; extracted core not in the macro |
+| scroll changes, 64 samples | bits | at least 64 at tt | 279 | | | met, schematic |
+| dwell spread (dwell_cv) | bits | at least 0.3 | 0.546 | 0.491 | 0.505 | met, schematic |
 | Ga R | diode_iv | -1.96 to -1.30 | -1.606 | -1.429 | -1.688 | met, schematic |
 | Ga R at typical | diode_iv | -1.73 to -1.57 | -1.606 | | | met, schematic |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | diode_iv | at most 30 | 17.2 | | | met, schematic |
 | active supply current (mA) | bits | at most 1.0 at tt | 0.338 | | | met, schematic |
-| power-down supply current (uA) | pd | at most 1 at ff | | | 0.804 | met, schematic |
+| power-down supply current (uA) | pd | at most 1 at ff | | | 0.805 | met, schematic |
 | mid-rail buffer phase margin (deg) | midbuf | at least 55 | 72.4 | 81.6 | 70.2 | met, schematic |
 | bias start-up (ns) | bias_start | at most 1000 | 80 | 109 | 68 | met, schematic |
-| time above MID, own row | bits | 0.45 to 0.55 | 0.488 | 0.533 | 0.485 | met, schematic |
-| outer swing (V), own row | bits | at least 0.17 | 0.291 | 0.188 | 0.428 | met, schematic |
-| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.364 | 0.547 | 0.572 | met, schematic |
-| centroid of X, model against transistors (%) | model | at most 15 at tt | 0.57 | 6.0 | 13.7 | met, model and schematic |
-| Lyapunov exponent (1/us), stretch | model | at least 0.01 | 19.0 | 10.2 | 35.0 | met, model |
+| centroid of X, model against transistors (%) | model | at most 15 at tt | 2.4 | 7.9 | 10.3 | met, model and schematic |
+| Lyapunov exponent (1/us), stretch | model | at least 0.01 | 19.0 | 10.3 | 35.0 | met, model |
 | 0-1 test K, stretch | model | at least 0.9 | 0.996 | 0.997 | 0.998 | met, model |
-| min-entropy per raw bit, stretch | model | at least 0.9 | 0.970 | 0.954 | 0.980 | met, model |
+| min-entropy per raw bit, stretch | model | at least 0.9 | 0.970 | 0.957 | 0.980 | met, model |
 | health testbench failures | logic | 0 | 0 | | | met, model bits |
 | samples before VALID | logic | at least 1024 | 1024 | | | met, model bits |
 | unknown outputs after reset | logic_reset | 0 | 0 | | | met |
 | routing violations | flow | 0 | 0 | | | met, stock flow |
-| worst setup slack (ns) | flow | at least 0 | 144.6 | | | met, stock flow |
-| worst hold slack (ns) | flow | at least 0 | 0.107 | | | met, stock flow |
+| worst setup slack (ns) | flow | at least 0 | 145.2 | | | met, stock flow |
+| worst hold slack (ns) | flow | at least 0 | 0.104 | | | met, stock flow |
+| time above MID, own row | bits | 0.45 to 0.55 | 0.485 | 0.544 | 0.484 | met, schematic |
+| outer swing (V), own row | bits | at least 0.17 | 0.293 | 0.193 | 0.428 | met, schematic |
+| VALID during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
+| HEALTH_FAIL during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
+| REF alarm from the 16th sample on (V), own row | bits | within +-0.2 | 0.000 | 0.000 | 0.000 | met, schematic |
+| REF alarm high after the release (us), own row | bits | at most 4 | 0.84 | 1.57 | 0.49 | met, schematic |
+| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.433 | 0.363 | 0.400 | met, schematic |
+| REF window, positive threshold (mV), own row | refwatch | 30 to 55 | 40.1 | 33.9 | 50.7 | met, schematic |
+| REF window, negative threshold (mV), own row | refwatch | -55 to -30 | -40.2 | -33.9 | -50.8 | met, schematic |
+| REF window, extra edges of OUT, own row | refwatch | 0 | 0 | 0 | 0 | met, schematic |
+| REF window supply current, running (uA), own row | refwatch | at most 1 | 0.241 | 0.156 | 0.372 | met, schematic |
+| REF window supply current, power-down (nA), own row | refwatch | at most 10 | 0.089 | 0.078 | 0.469 | met, schematic |
+| REF window load on REF and on MIDG (fF), own row | refwatch | at most 50 | 43.4 | 45.4 | 41.7 | met, schematic |
 
 nrcore drawn and extracted (capacitance only), from `signoff run signoff/nrcore.toml`: zero DRC
 errors in the KLayout and Magic decks, LVS match, area 6390 um2.
@@ -76,7 +86,7 @@ errors in the KLayout and Magic decks, LVS match, area 6390 um2.
 | diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
 
 Ten mismatch seeds of the bits bench at tt give ones fractions from 0.41 to 0.58
-(doc/bits_mismatch.rst). In the model bench a million samples of the model take about 15 to 29 s.
+(doc/bits_mismatch.rst). In the model bench a million samples of the model take about 16 to 26 s.
 The logic and flow rows run once, not at each corner. Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
 ![X against V2 at tt](doc/x_v2_tt.png)
@@ -96,7 +106,7 @@ signoff/), as `.ci/run` does:
 make test
 ```
 
-A whole sign-off run of both configurations takes about 13 minutes on 8 cores (.ci/run on a clean clone). While you work on one bench, run it alone
+A whole sign-off run of both configurations takes about 29 minutes on 8 cores, and .ci/run on a clean clone, which builds everything first, about 31 minutes. While you work on one bench, run it alone
 at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
 
@@ -110,6 +120,11 @@ Records made outside CI, each with its generator:
 | `make crossings` | block benches and the bits bench at the crossings of the ranges, doc/crossings.rst |
 | `make window` | chaotic window of the normalized core with the measured diode and gyrator, doc/window.png |
 | `make layout` | nrcore's GDS in build/layout, drawn by Magic |
+
+The crossings and bits_mismatch records were made before the REF window
+comparator (refwatch) joined the core and before the level shifter's input inverter was lengthened,
+and have not been made again since. refwatch adds about 45 fF to REF and to MIDG and touches neither
+X nor the comparator.
 
 ## Tools
 
@@ -127,7 +142,10 @@ The project needs these tools on PATH:
 
 The sky130A kit must lie under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the
-macro is not signed off.
+macro is not signed off. Both configurations end in `SIGNOFF PASS` in the clean-clone .ci/run. The
+rows of `signoff/pending` have keys with no colon: they are the project's own open items, which no check of
+the two configurations judges (the extracted core inside the macro, the servo's capture range, one
+crossing of the ranges and four block budgets), and the datasheet lists them as known limitations.
 
 ## Layout of the repository
 
