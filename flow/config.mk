@@ -30,8 +30,8 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan, with the core on the site grid (0.46 by 2.72 um)
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 5.06 5.44 74.98 73.44
+export DIE_AREA = 0 0 160 160
+export CORE_AREA = 5.06 5.44 154.1 155.04
 export PLACE_DENSITY = 0.6
 
 # Timing repair after the tree, with ports timed against the built tree

@@ -16,18 +16,26 @@ GA_R = -1.65
 OFFSET = 0.0
 SEED = 20240
 
+# knee voltage of the typical diode, for offsets given in mV
+KNEE_MV = 140.0
+
 # 2 MHz samples are 31.25 tau0 apart. The 0.02 tau0 step is shortened to 1563 steps a period,
 # so that every sample falls on the integration grid.
 SAMPLE_PERIOD = 31.25
 STEPS_PER_SAMPLE = 1563
 
 
-def bits(count, seed=SEED):
-    """COUNT raw bits: x against the comparator offset, once per clock, from a seeded start."""
+def bits(count, seed=SEED, diode_offset_mv=0.0):
+    """COUNT raw bits: x against the comparator offset, once per clock, from a seeded start.
+
+    diode_offset_mv shifts the diode's centre, as a random offset of the diode and ota_a does.
+    Beyond the servo's capture range the core falls into the periodic orbit.
+    """
     if count < 1:
         raise ValueError("count must be positive")
     table_u, table_f = chua.tanh_diode(GA_R)
-    parameters = np.array([ALPHA, BETA, GAMMA, GP_R, 0.0, window.SERVO, 0.0, window.PREFILTER, window.WIDTH])
+    parameters = np.array([ALPHA, BETA, GAMMA, GP_R, diode_offset_mv / KNEE_MV, window.SERVO, 0.0,
+                           window.PREFILTER, window.WIDTH])
 
     # start as after release: x held 20 to 60 mV off MID, the rest at rest
     rng = np.random.default_rng(seed)
@@ -47,19 +55,33 @@ def longest_run(values):
     return int(np.max(np.diff(bounds)))
 
 
+def lag_matches(values, lags, skip):
+    """For each lag 1 to LAGS, the samples from SKIP on equal to the sample that lag before."""
+    values = np.asarray(values)
+    if lags < 1 or skip < lags or len(values) <= skip:
+        raise ValueError("need 1 <= lags <= skip < number of values")
+    return np.array([int(np.sum(values[skip:] == values[skip - lag:len(values) - lag])) for lag in range(1, lags + 1)])
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise SystemExit("usage: python3 -m model.stream COUNT FILE")
+    if len(arguments) not in (2, 3):
+        raise SystemExit("usage: python3 -m model.stream COUNT FILE [DIODE_OFFSET_MV]")
     try:
         count = int(arguments[0])
     except ValueError:
         raise SystemExit(f"COUNT must be a whole number, not {arguments[0]!r}")
     if count < 1:
         raise SystemExit("COUNT must be positive")
+    try:
+        offset_mv = float(arguments[2]) if len(arguments) == 3 else 0.0
+    except ValueError:
+        raise SystemExit(f"DIODE_OFFSET_MV must be a number, not {arguments[2]!r}")
+    if not np.isfinite(offset_mv):
+        raise SystemExit("DIODE_OFFSET_MV must be finite")
     target = Path(arguments[1])
 
-    print(f"integrating {count} samples of the core", flush=True)
-    values = bits(count)
+    print(f"integrating {count} samples of the core, diode offset {offset_mv:g} mV", flush=True)
+    values = bits(count, diode_offset_mv=offset_mv)
     target.write_text("".join("01"[value] for value in values) + "\n")
     print(f"wrote {count} bits to {target}: ones fraction {np.mean(values):.3f}, "
           f"{int(np.sum(np.diff(values) != 0))} bit changes, longest run {longest_run(values)}", flush=True)

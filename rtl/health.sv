@@ -5,7 +5,9 @@ module health #(
     parameter int RepeatCutoff = 41,
     parameter int WindowSize = 1024,
     parameter int ProportionCutoff = 796,
-    parameter int AlarmHold = 16
+    parameter int AlarmHold = 16,
+    parameter int LagCount = 16,
+    parameter int LagCutoff = 702
 ) (
     input  logic clk,
     input  logic pd_n,
@@ -20,6 +22,7 @@ module health #(
     localparam int IndexBits = $clog2(WindowSize);
     localparam int CountBits = $clog2(WindowSize + 1);
     localparam int AlarmBits = $clog2(AlarmHold + 1);
+    localparam int LagBits = $clog2(WindowSize - LagCount + 1);
 
     logic                  run;
     logic [1:0]            run_sync;
@@ -32,10 +35,14 @@ module health #(
     logic [IndexBits-1:0]  samples_seen;
     logic [1:0]            alarm_sync;
     logic [AlarmBits-1:0]  alarm_count;
+    logic [LagCount:1]     history;
+    logic [LagCount:1][LagBits-1:0] lag_count;
 
     logic [RepeatBits-1:0] repeat_next;
     logic [CountBits-1:0]  match_next;
     logic [AlarmBits-1:0]  alarm_next;
+    logic [LagCount:1][LagBits-1:0] lag_next;
+    logic                  lag_fail;
     logic                  fail_now;
     logic                  started;
 
@@ -76,9 +83,26 @@ module health #(
             alarm_next = (alarm_count == AlarmBits'(AlarmHold)) ? alarm_count : alarm_count + 1'b1;
     end
 
+    // Lag test: in each window, from its sample LagCount on, count for every lag 1 to LagCount
+    // the samples equal to the sample that many before. A periodic orbit, whose raw bits pass the
+    // two tests above, repeats itself within some lag of 1 to 16 samples.
+    always_comb begin
+        lag_fail = 1'b0;
+        for (int lag = 1; lag <= LagCount; lag++) begin
+            if (window_index == '0)
+                lag_next[lag] = '0;
+            else if (window_index >= IndexBits'(LagCount))
+                lag_next[lag] = lag_count[lag] + LagBits'(raw == history[lag]);
+            else
+                lag_next[lag] = lag_count[lag];
+            lag_fail = lag_fail | (lag_next[lag] >= LagBits'(LagCutoff));
+        end
+    end
+
     assign fail_now = (repeat_next >= RepeatBits'(RepeatCutoff))
                     | (match_next >= CountBits'(ProportionCutoff))
-                    | (alarm_next >= AlarmBits'(AlarmHold));
+                    | (alarm_next >= AlarmBits'(AlarmHold))
+                    | lag_fail;
     assign started = (samples_seen == IndexBits'(WindowSize - 1));
 
     // Sample RAW on the falling edge, half a period after the comparator decides
@@ -92,6 +116,8 @@ module health #(
             samples_seen  <= '0;
             alarm_sync    <= '0;
             alarm_count   <= '0;
+            history       <= '0;
+            lag_count     <= '0;
             health_fail   <= 1'b0;
             valid         <= 1'b0;
         end else begin
@@ -101,6 +127,8 @@ module health #(
             window_index <= window_index + 1'b1;
             alarm_sync   <= {alarm_sync[0], ref_alarm};
             alarm_count  <= alarm_next;
+            history      <= {history[LagCount-1:1], raw};
+            lag_count    <= lag_next;
             if (window_index == '0)
                 reference_bit <= raw;
             if (!started)

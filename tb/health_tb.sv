@@ -8,6 +8,8 @@ module health_tb;
     localparam int WindowSize = 1024;
     localparam int ProportionCutoff = 796;
     localparam int AlarmHold = 16;
+    localparam int LagCount = 16;
+    localparam int LagCutoff = 702;
     localparam int MinimumModelBits = 20000;
     localparam int MaxBits = 65536;
     localparam int ShownMismatches = 5;
@@ -44,6 +46,8 @@ module health_tb;
     int phase_mismatches = 0;
     bit model_bits [0:MaxBits-1];
     int model_length = 0;
+    bit periodic_bits [0:MaxBits-1];
+    int periodic_length = 0;
     bit stream [0:MaxBits-1];
     bit alarm_stream [0:MaxBits-1];
     int first_valid_sample = 0;
@@ -59,6 +63,8 @@ module health_tb;
     int window_matches;
     bit [1:0] alarm_delay;
     int alarm_length;
+    bit lag_history [1:LagCount];
+    int lag_matches [1:LagCount];
 
     // Outputs seen since the last reset, in samples registered
     bit valid_seen = 1'b0;
@@ -104,6 +110,19 @@ module health_tb;
         alarm_delay = {alarm_delay[0], alarm};
         if (alarm_length >= AlarmHold)
             expect_fail = 1'b1;
+
+        // Lag test: from the window's sample LagCount on, matches with each of the last LagCount
+        for (int lag = 1; lag <= LagCount; lag++) begin
+            if (samples % WindowSize == 0)
+                lag_matches[lag] = 0;
+            else if (samples % WindowSize >= LagCount && value == lag_history[lag])
+                lag_matches[lag] = lag_matches[lag] + 1;
+            if (lag_matches[lag] >= LagCutoff)
+                expect_fail = 1'b1;
+        end
+        for (int lag = LagCount; lag > 1; lag--)
+            lag_history[lag] = lag_history[lag - 1];
+        lag_history[1] = value;
 
         samples = samples + 1;
         expect_valid = !expect_fail && samples >= WindowSize;
@@ -233,11 +252,6 @@ module health_tb;
     endtask
 
     // Stream builders
-    task automatic fill_alternating(input int first, input int count, input bit value);
-        for (int index = 0; index < count; index++)
-            stream[first + index] = value ^ index[0];
-    endtask
-
     task automatic fill_constant(input int first, input int count, input bit value);
         for (int index = 0; index < count; index++)
             stream[first + index] = value;
@@ -256,13 +270,91 @@ module health_tb;
     endtask
 
     // Window whose first sample is VALUE and which holds exactly MATCHING samples equal to it,
-    // the others spread evenly so that no run comes near the repetition cutoff
+    // the others at places drawn from the fixed-seed generator. Evenly spread, they would repeat
+    // at some lag and fail the lag test; drawn, no run comes near the repetition cutoff.
     task automatic put_window(input int first, input int matching, input bit value);
         int others;
+        int place;
         others = WindowSize - matching;
-        for (int index = 0; index < WindowSize; index++)
-            stream[first + index] = value ^ ((index + 1) * others / WindowSize != index * others / WindowSize);
+        fill_constant(first, WindowSize, value);
+        while (others > 0) begin
+            place = 1 + random_below(WindowSize - 1);
+            if (stream[first + place] == value) begin
+                stream[first + place] = !value;
+                others = others - 1;
+            end
+        end
     endtask
+
+    // Window at FIRST whose samples from LagCount on equal the sample LAG before at exactly
+    // MATCHING places drawn from the generator, the first LagCount samples drawn as well
+    task automatic put_lag_window(input int first, input int lag, input int matching);
+        bit flip [0:WindowSize-1];
+        int others;
+        int place;
+        others = WindowSize - LagCount - matching;
+        for (int index = 0; index < WindowSize; index++)
+            flip[index] = 1'b0;
+        while (others > 0) begin
+            place = LagCount + random_below(WindowSize - LagCount);
+            if (!flip[place]) begin
+                flip[place] = 1'b1;
+                others = others - 1;
+            end
+        end
+        for (int index = 0; index < WindowSize; index++)
+            stream[first + index] = index < LagCount ? biased_bit(50) : stream[first + index - lag] ^ flip[index];
+    endtask
+
+    // Window at FIRST that repeats with PERIOD samples, its first period drawn
+    task automatic put_period_window(input int first, input int period);
+        for (int index = 0; index < WindowSize; index++)
+            stream[first + index] = index < period ? biased_bit(50) : stream[first + index - period];
+    endtask
+
+    // Longest run of the window at FIRST
+    function automatic int window_longest_run(input int first);
+        int longest;
+        int length;
+        longest = 1;
+        length = 1;
+        for (int index = 1; index < WindowSize; index++) begin
+            length = stream[first + index] == stream[first + index - 1] ? length + 1 : 1;
+            if (length > longest)
+                longest = length;
+        end
+        return longest;
+    endfunction
+
+    // Samples registered when the first lag of the window at FIRST reaches the lag cutoff, or -1
+    function automatic int window_lag_sample(input int first);
+        int earliest;
+        int sample;
+        earliest = -1;
+        for (int lag = 1; lag <= LagCount; lag++) begin
+            sample = lag_sample(first, lag, LagCutoff);
+            if (sample >= 0 && (earliest < 0 || sample < earliest))
+                earliest = sample;
+        end
+        return earliest;
+    endfunction
+
+    // The window at FIRST must reach neither the repetition nor the proportion cutoff
+    function automatic bit window_passes_both(input int first);
+        return window_longest_run(first) < RepeatCutoff && match_sample(first, ProportionCutoff) < 0;
+    endfunction
+
+    // Samples registered when the window at FIRST reaches COUNT matches at LAG
+    function automatic int lag_sample(input int first, input int lag, input int count);
+        int matching;
+        matching = 0;
+        for (int index = LagCount; index < WindowSize; index++) begin
+            matching = matching + (stream[first + index] == stream[first + index - lag]);
+            if (matching == count)
+                return first + index + 1;
+        end
+        return -1;
+    endfunction
 
     // Samples registered when a window reaches COUNT matches of its first
     function automatic int match_sample(input int first, input int count);
@@ -287,35 +379,47 @@ module health_tb;
         return (random_state % 100) < percent_ones;
     endfunction
 
-    task automatic load_model();
+    function automatic int random_below(input int limit);
+        random_state ^= random_state << 13;
+        random_state ^= random_state >> 17;
+        random_state ^= random_state << 5;
+        return random_state % limit;
+    endfunction
+
+    // Bits of the file named by +NAME=FILE, into model_bits or, for periodic, periodic_bits
+    task automatic load_bits(input string name, output int length);
         string path;
         int file;
         int character;
-        if (!$value$plusargs("bits=%s", path))
-            $fatal(1, "health_tb: give the model bits as +bits=FILE");
+        length = 0;
+        if (!$value$plusargs({name, "=%s"}, path))
+            $fatal(1, "health_tb: give the %s bits as +%s=FILE", name, name);
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "health_tb: cannot open %s", path);
         character = $fgetc(file);
         while (character != -1) begin
             if (character == "0" || character == "1") begin
-                if (model_length == MaxBits)
+                if (length == MaxBits)
                     $fatal(1, "health_tb: %s holds more than %0d bits", path, MaxBits);
-                model_bits[model_length] = (character == "1");
-                model_length = model_length + 1;
+                if (name == "periodic")
+                    periodic_bits[length] = (character == "1");
+                else
+                    model_bits[length] = (character == "1");
+                length = length + 1;
             end else if (character != "\n" && character != "\r") begin
                 $fatal(1, "health_tb: %s holds a character other than 0 and 1", path);
             end
             character = $fgetc(file);
         end
         $fclose(file);
-        $display("read %0d model bits from %s", model_length, path);
+        $display("read %0d bits for +%s from %s", length, name, path);
     endtask
 
     // Run of LENGTH at sample FIRST, in the start-up window or after VALID
     task automatic run_case(input int length, input int first, input string name);
         restart(name);
-        fill_alternating(0, 6144, 1'b0);
+        copy_model(0, 6144, 0);
         put_run(first, length, 1'b1);
         play(0, 6144);
         expect_outcome(length >= RepeatCutoff, first + length, "the run's last bit", first, "a run");
@@ -341,11 +445,13 @@ module health_tb;
     // Window with MATCHING samples equal to its first, at sample FIRST
     task automatic window_case(input int matching, input int first, input string name);
         restart(name);
-        fill_alternating(0, 6144, 1'b0);
+        copy_model(0, 6144, 0);
         put_window(first, matching, 1'b1);
+        expect_true(window_lag_sample(first) < 0 && window_longest_run(first) < RepeatCutoff,
+                    "the drawn window reaches the lag or repetition cutoff");
 
         // A window one sample too long would count the next bit as well
-        fill_alternating(first + WindowSize, 6144 - first - WindowSize, 1'b1);
+        stream[first + WindowSize] = 1'b1;
         play(0, 6144);
         if (matching < ProportionCutoff)
             expect_outcome(1'b0, 0, "", first, "a window");
@@ -374,10 +480,45 @@ module health_tb;
         expect_outcome(1'b0, 0, "", 0, "a chattering REF alarm");
     endtask
 
+    // Window with MATCHING samples equal to the one LAG before, at sample FIRST
+    task automatic lag_case(input int lag, input int matching, input int first, input string name);
+        restart(name);
+        copy_model(0, 6144, 0);
+        put_lag_window(first, lag, matching);
+        expect_true(window_passes_both(first), "the drawn window reaches the repetition or proportion cutoff");
+        expect_true(window_lag_sample(first) == (matching >= LagCutoff ? lag_sample(first, lag, LagCutoff) : -1),
+                    "another lag of the drawn window reaches the lag cutoff");
+        play(0, 6144);
+        expect_outcome(matching >= LagCutoff, lag_sample(first, lag, LagCutoff), "the lag's cutoff match", first,
+                       "a lag");
+    endtask
+
+    // Window that repeats with PERIOD samples at sample FIRST, caught only within LagCount
+    task automatic period_case(input int period, input int first, input string name);
+        restart(name);
+        copy_model(0, 6144, 0);
+
+        // Draw the first period again until only the period's own lag, if any, reaches the cutoff
+        for (int draw = 0; draw < 64; draw++) begin
+            put_period_window(first, period);
+            if (window_passes_both(first)
+                && window_lag_sample(first) == (period <= LagCount ? lag_sample(first, period, LagCutoff) : -1))
+                break;
+        end
+        expect_true(window_passes_both(first), "the drawn window reaches the repetition or proportion cutoff");
+        expect_true(window_lag_sample(first) == (period <= LagCount ? lag_sample(first, period, LagCutoff) : -1),
+                    "another lag of the drawn window reaches the lag cutoff");
+        play(0, 6144);
+        expect_outcome(period <= LagCount, lag_sample(first, period, LagCutoff), "the period's cutoff match", first,
+                       "a period");
+    endtask
+
     initial begin
         int ones;
+        bit [31:0] phase_accumulator;
 
-        load_model();
+        load_bits("bits", model_length);
+        load_bits("periodic", periodic_length);
         expect_true(model_length >= MinimumModelBits,
                     $sformatf("only %0d model bits, at least %0d needed", model_length, MinimumModelBits));
 
@@ -453,6 +594,35 @@ module health_tb;
         alarm_case(AlarmHold - 1, 2500, "REF alarm for 15 samples after VALID");
         alarm_case(AlarmHold, 2500, "REF alarm for 16 samples after VALID");
         alarm_chatter_case("REF alarm chattering every 8 samples");
+
+        // Lag test edges at the shortest and the longest lag, and periods just inside and outside
+        lag_case(1, LagCutoff - 1, 0, $sformatf("%0d matches at lag 1 in the start-up window", LagCutoff - 1));
+        lag_case(1, LagCutoff, 0, $sformatf("%0d matches at lag 1 in the start-up window", LagCutoff));
+        lag_case(LagCount, LagCutoff - 1, 2 * WindowSize, $sformatf("%0d matches at lag 16 in the third window", LagCutoff - 1));
+        lag_case(LagCount, LagCutoff, 2 * WindowSize, $sformatf("%0d matches at lag 16 in the third window", LagCutoff));
+        period_case(LagCount, 2 * WindowSize, "period of 16 samples in the third window");
+        period_case(LagCount + 1, 2 * WindowSize, "period of 17 samples in the third window");
+
+        // A square wave sampled at the golden ratio of its period, the hardest rotation to repeat,
+        // passes the repetition and proportion tests and must fail the lag test
+        restart("square wave at the golden ratio");
+        phase_accumulator = 32'd0;
+        for (int index = 0; index < 2048; index++) begin
+            stream[index] = phase_accumulator[31];
+            phase_accumulator = phase_accumulator + 32'd2654435769;
+        end
+        expect_true(window_passes_both(0), "the square wave reaches the repetition or proportion cutoff");
+        play(0, 2048);
+        expect_true(fail_seen && fail_sample <= WindowSize, "HEALTH_FAIL not up within the first window");
+        expect_true(!valid_seen, "VALID asserted");
+
+        // Model core beyond the servo's capture range, in the periodic orbit
+        restart("model core in the periodic orbit");
+        for (int index = 0; index < periodic_length; index++)
+            stream[index] = periodic_bits[index];
+        play(0, periodic_length);
+        expect_true(fail_seen && fail_sample <= WindowSize, "HEALTH_FAIL not up within the first window");
+        expect_true(!valid_seen, "VALID asserted");
 
         begin_phase("end");
         $display("failures = %0d", failures);

@@ -15,7 +15,8 @@ typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua d
 drawn in Magic by layout/nrcore.tcl and signed off alone, extracted, by signoff/nrcore.toml. The
 macro's benches still simulate nrcore's schematic, because with the extracted nrcore the core stays
 in one scroll at ss (doc/design_notes.rst, "Extracted core in the macro"). A SystemVerilog health
-test (rtl/health.sv) runs the repetition-count and adaptive-proportion tests on RAW and gates VALID.
+test (rtl/health.sv) runs the repetition-count and adaptive-proportion tests on RAW, a lag test that
+fails a core caught in a periodic orbit, and the REF alarm, and gates VALID.
 In the macro's benches ngspice runs it through d_cosim and Icarus Verilog, and the stock OpenROAD
 flow places and routes it on sky130hd. A numba model of the core (model/core.py), fitted to block
 runs at each corner, gives the figures that need a million samples.
