@@ -86,7 +86,8 @@ by a few millivolts at a typical die and by up to about 10 mV across mismatch sa
 record). The servo corrects an offset only while the core is chaotic. A die whose combined diode and
 inductor offset exceeds about 17 mV falls into the periodic orbit, and a core held in one scroll
 turns into a slow swing between the scrolls. In both cases the servo can run REF to the end of its
-range, where the REF window comparator (refwatch) raises the health test's REF alarm.
+range, where the REF window comparator (refwatch) raises the health test's REF alarm. Where REF
+stays inside the window, the health test's lag test fails the periodic orbit.
 
 .. image:: x_v2_tt.png
 
@@ -98,8 +99,10 @@ RAW, pdctl's let-go of X (HXB) and the REF window's output reach it through thre
 (lvlshift). It registers RAW on the falling edge of CLK, half a period after the comparator has
 decided, and runs the two continuous tests of NIST SP 800-90B, Section 4.4, with the cutoffs of the
 specification. A third test fails when the REF window's output has been high for 16 samples in a
-row. It catches a core that the servo has lost, whose raw bits can pass the other two (see
-Known limitations).
+row. It catches a core that the servo has lost, whose raw bits can pass the other two. A fourth,
+the lag test, catches a core in the periodic orbit whatever REF does: in each window of 1024
+samples it counts, for every lag from 1 to 16, the samples from the window's 16th on that equal the
+sample that many before (design notes, "Periodic orbit passed the health test").
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +119,9 @@ Known limitations).
    * - REF alarm
      - 16
      - REF more than 34 to 51 mV from MIDG for 16 samples in a row
+   * - lag
+     - 702 of 1008, lags 1 to 16
+     - 702 samples of a window equal the sample the same lag before
 
 Reset is held while PD_N is low or X is held by pdctl, and is released through a two-flop
 synchroniser on the falling edge of CLK. pdctl holds X from power-on until its release sequence
@@ -146,16 +152,20 @@ again.
    * - alarm_sync, alarm_count
      - 2, 5
      - synchroniser of the REF alarm, which is asynchronous to CLK, and its samples high in a row
+   * - history, lag_count
+     - 16, 16 x 10
+     - the last 16 samples, and the matches of the window at each lag
    * - valid, health_fail
      - 1, 1
      - the outputs, registered
 
-The stock OpenROAD flow on sky130hd (flow/run.py) places 253 cells, 67 of them taps, in a core of
-4755 um2 inside an 80 um by 80 um die, with 0 routing violations and 145.2 ns of setup and 0.104 ns
-of hold slack over the slow and fast corners with a 5% derate (flow bench, in the clean-clone
-.ci/run). The testbench
-(tb/health_tb.sv) drives it with 20000 raw bits of the model and with stuck, biased and cutoff-edge
-streams, and the reset test (tb/reset_tb.sv) checks that no output is unknown from power-up.
+The stock OpenROAD flow on sky130hd (flow/run.py) places 1361 cells, 285 of them taps, with
+11956 um2 of cells in a core of 22296 um2 inside a 160 um by 160 um die, with 0 routing violations
+and 141.5 ns of setup and 0.105 ns of hold slack over the slow and fast corners with a 5% derate
+(flow bench, in the clean-clone .ci/run). The testbench (tb/health_tb.sv) drives it with
+20000 raw bits of the model, with 4096 bits of the model in the periodic orbit (diode offset
+-40 mV), and with stuck, biased, periodic and cutoff-edge streams, and the reset test
+(tb/reset_tb.sv) checks that no output is unknown from power-up.
 
 Model of the core
 -----------------
@@ -520,13 +530,19 @@ Known limitations
   The macro's figures therefore come from nrcore's schematic, and nrcore's own figures (ga_r,
   centre offset, area) from its extracted netlist.
 - At tt with high resistor and capacitor corners, 1.62 V and -40 C, the core falls into the periodic
-  orbit (dwell_cv 0.017). The other crossings of the ranges are chaotic (doc/crossings.rst).
+  orbit (dwell_cv 0.016). There the REF alarm raises HEALTH_FAIL within the bits bench's 64
+  samples, and the orbit repeats itself at lags the lag test counts (scratch run, schematic; design
+  notes, "Clamp at X against the periodic orbit"). The other crossings of the ranges are chaotic
+  (doc/crossings.rst).
 - The servo corrects a combined offset of the diode and ota_a only within about -21 to +17.5 mV
   (model). Beyond that the core falls into the periodic orbit, whose raw bits pass the
   repetition-count and adaptive-proportion tests. The REF alarm catches it where the servo runs
   REF out of the window, as it did for planted offsets of +30 and +60 mV at tt, but not for -30
   and -60 mV, where REF stayed within 23 mV of MID (scratch runs of the bits bench, schematic).
-  The health test therefore cannot tell the periodic orbit from chaos for that sign of offset.
+  The lag test fails the periodic orbit of either sign: in a 540 us scratch run of the bits bench
+  at tt with -30 mV planted (schematic, the health test in d_cosim), HEALTH_FAIL rose 369 us after
+  the release and VALID never did. The servo's capture range itself is not widened, so such a die
+  never asserts VALID.
 - The comparator's random offset is sigma 5.66 mV over 30 samples, above the 5 mV budget. It moves
   the ones fraction little.
 - Three block budgets of the plan are missed, each after three recorded attempts (design notes):

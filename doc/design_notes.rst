@@ -559,6 +559,43 @@ The 0.5 bit of the repetition and proportion cutoffs would give 788, above the m
 windows. At 0.8 bit (662) the lag test would fail independent bits with 795 of 1024 equal to the
 window's first, which belong to the proportion test, since they match at 0.65 of all lags.
 
+Two scratch runs of the bits bench at tt, 540 us long with the health test in d_cosim, show it on
+the schematic. With -30 mV planted at the diode's reference, the first 1024 raw bits held no run
+longer than 8 and a ones fraction of 0.498, but 982 of them equalled the sample 15 before, and
+HEALTH_FAIL rose 369 us after the release; VALID never rose. Without the plant the core stayed
+chaotic, no lag matched more than 546 of the first 1024 raw bits, HEALTH_FAIL stayed low and
+VALID rose 513 us after the release.
+
 The test costs 16 history flops and sixteen 10-bit counters. The stock flow now places 1361 cells,
 285 of them taps, on a 160 um by 160 um die (flow bench of a scratch ``signoff sim``), against 253
 cells on 80 um by 80 um before.
+
+Clamp at X against the periodic orbit
+-------------------------------------
+
+At tt transistors with high resistor and capacitor corners, 1.62 V and -40 C, the core runs in the
+periodic orbit after the release, and so does a core whose offset lies beyond the servo's capture
+range. A scratch run of the bits bench at that crossing with the present design (schematic) gave
+dwell_cv 0.016, an outer swing of 0.70 V and 463 scroll changes, as the crossings record did. The
+servo ran REF from -33 to -82 mV, the REF alarm was high for 33.8 us and HEALTH_FAIL rose within
+the 64 samples. Taken every 0.5 us from 14 us on at every clock phase, the sign of X - MID there
+equals itself 8 and 11 samples later 0.89 of the time, so the lag test would fail it as well. The
+model bench run at that crossing in a scratch copy of the crossings configuration fits a core that
+stays chaotic (Lyapunov exponent 9.9 per us, 0-1 test K 0.998, centroid 39.6% from the periodic
+transistors), so the model does not hold the orbit and cannot choose a fix.
+
+The orbit swings X to within about 0.1 V of the rails, beyond the double scroll's 0.19 to 0.43 V.
+A clamp from X to MID that conducts beyond the double scroll's swing should remove it. Three
+clamps, each a diode-connected NMOS (gate and drain on MID) for X below MID and a PMOS for X above,
+were tried in scratch runs of the bits bench at the crossing and at tt with -30 mV planted in
+series with the diode's reference:
+
+1. Standard-Vt devices, W/L 1/0.5. Outer swing 0.69 V at the crossing, still periodic; the
+   devices barely conduct at 0.7 V, at -40 C and with the NMOS source at X.
+2. lvt devices, W/L 2/0.5. Outer swing 0.67 V (crossing) and 0.68 V (-30 mV), still periodic.
+3. lvt devices, W/L 8/0.15 and 8/0.35. Outer swing 0.62 V (crossing) and 0.59 V (-30 mV), still
+   periodic. At ff the clamp conducts inside the double scroll's swing: the supply current rose
+   from 0.34 to 0.51 mA, the servo ran REF to +41 mV and the REF alarm was high for 10.8 us.
+
+The orbit shrinks with the clamp but stays, and a clamp strong enough to bite at -40 C eats the
+double scroll at 125 C, where the threshold is about 0.2 V lower. No clamp is kept.

@@ -61,8 +61,8 @@ the second table.
 | samples before VALID | logic | at least 1024 | 1024 | | | met, model bits |
 | unknown outputs after reset | logic_reset | 0 | 0 | | | met |
 | routing violations | flow | 0 | 0 | | | met, stock flow |
-| worst setup slack (ns) | flow | at least 0 | 145.2 | | | met, stock flow |
-| worst hold slack (ns) | flow | at least 0 | 0.104 | | | met, stock flow |
+| worst setup slack (ns) | flow | at least 0 | 141.5 | | | met, stock flow |
+| worst hold slack (ns) | flow | at least 0 | 0.105 | | | met, stock flow |
 | time above MID, own row | bits | 0.45 to 0.55 | 0.485 | 0.544 | 0.484 | met, schematic |
 | outer swing (V), own row | bits | at least 0.17 | 0.293 | 0.193 | 0.428 | met, schematic |
 | VALID during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
