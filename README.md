@@ -107,7 +107,7 @@ signoff/), as `.ci/run` does:
 make test
 ```
 
-A whole sign-off run of both configurations takes about 29 minutes on 8 cores, and .ci/run on a clean clone, which builds everything first, about 31 minutes. While you work on one bench, run it alone
+A whole sign-off run of both configurations takes 23 to 29 minutes on 8 cores, and .ci/run on a clean clone, which builds everything first, 24 to 31 minutes. While you work on one bench, run it alone
 at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
 
