@@ -9,10 +9,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_BITS = 20000
-
-# a core beyond the servo's capture range of about -21 to +17.5 mV falls into the periodic orbit
-PERIODIC_BITS = 4096
-PERIODIC_OFFSET_MV = -40
 TIME_LIMIT = 900
 
 
@@ -78,13 +74,7 @@ def main():
     print(run([sys.executable, "-m", "model.stream", MODEL_BITS, bits], folder / "model_stream.log", ROOT).strip(),
           flush=True)
 
-    # model bits of a core in the periodic orbit
-    periodic = folder / "periodic_bits.txt"
-    print(run([sys.executable, "-m", "model.stream", PERIODIC_BITS, periodic, PERIODIC_OFFSET_MV],
-              folder / "periodic_stream.log", ROOT).strip(), flush=True)
-
-    figures = simulate(folder, "health_tb", ["tb/health_tb.sv", "rtl/health.sv"],
-                       [f"+bits={bits}", f"+periodic={periodic}"],
+    figures = simulate(folder, "health_tb", ["tb/health_tb.sv", "rtl/health.sv"], [f"+bits={bits}"],
                        ["failures", "first_valid_sample"])
     for name, value in figures.items():
         print(f"{name} = {value}", flush=True)

@@ -369,6 +369,8 @@ def figures(folders, vdd, step=STEP):
     model_seconds = time.time() - started
     if not np.all(np.isfinite(x_bits)) or np.max(np.abs(x_bits)) > DIVERGED:
         raise SystemExit("the model diverged")
+    # the health test's lag test on each lane's own sequence, before the lanes are interleaved
+    lag_peak = max(estimators.lag_peak(bits[:, lane]) for lane in range(bits.shape[1]))
     x_bits, bits = x_bits.ravel(), bits.ravel()
     h_mcv = estimators.mcv_min_entropy(bits)
 
@@ -413,6 +415,7 @@ def figures(folders, vdd, step=STEP):
         "k01": k01,
         "ones_fraction": float(np.mean(bits)),
         "h_mcv": h_mcv,
+        "lag_peak": lag_peak,
         **ones,
         "model_step": step,
         "model_seconds": model_seconds,

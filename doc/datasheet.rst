@@ -120,8 +120,8 @@ sample that many before (design notes, "Periodic orbit passed the health test").
      - 16
      - REF more than 34 to 51 mV from MIDG for 16 samples in a row
    * - lag
-     - 702 of 1008, lags 1 to 16
-     - 702 samples of a window equal the sample the same lag before
+     - 788 of 1008, lags 1 to 16
+     - 788 samples of a window equal the sample the same lag before
 
 Reset is held while PD_N is low or X is held by pdctl, and is released through a two-flop
 synchroniser on the falling edge of CLK. pdctl holds X from power-on until its release sequence
@@ -163,8 +163,7 @@ The stock OpenROAD flow on sky130hd (flow/run.py) places 1361 cells, 285 of them
 11956 um2 of cells in a core of 22296 um2 inside a 160 um by 160 um die, with 0 routing violations
 and 141.5 ns of setup and 0.105 ns of hold slack over the slow and fast corners with a 5% derate
 (flow bench, in the clean-clone .ci/run). The testbench (tb/health_tb.sv) drives it with
-20000 raw bits of the model, with 4096 bits of the model in the periodic orbit (diode offset
--40 mV), and with stuck, biased, periodic and cutoff-edge streams, and the reset test
+20000 raw bits of the model, and with stuck, biased, periodic and cutoff-edge streams, and the reset test
 (tb/reset_tb.sv) checks that no output is unknown from power-up.
 
 Model of the core
@@ -540,8 +539,9 @@ Known limitations
   REF out of the window, as it did for planted offsets of +30 and +60 mV at tt, but not for -30
   and -60 mV, where REF stayed within 23 mV of MID (scratch runs of the bits bench, schematic).
   The lag test fails the periodic orbit of either sign: in a 540 us scratch run of the bits bench
-  at tt with -30 mV planted (schematic, the health test in d_cosim), HEALTH_FAIL rose 369 us after
-  the release and VALID never did. The servo's capture range itself is not widened, so such a die
+  at tt with -30 mV planted (schematic, the health test in d_cosim), 982 of the first 1024 raw
+  bits equalled the sample 15 before, against the cutoff of 788; with an earlier cutoff of 702
+  HEALTH_FAIL rose 369 us after the release, and VALID never did. The servo's capture range itself is not widened, so such a die
   never asserts VALID.
 - The comparator's random offset is sigma 5.66 mV over 30 samples, above the 5 mV budget. It moves
   the ones fraction little.

@@ -540,31 +540,36 @@ offset REF also stays inside the REF window, and nothing raised HEALTH_FAIL (des
 Scratch runs of the bits bench at tt on the schematic, with an ideal source of -30 mV and of
 -60 mV in series with the diode's reference (never committed), ran 84.6 us in the periodic orbit
 (over the bench's 64 samples dwell_cv 0.007 and 0.024, outer swing 0.74 V, and REF 17 mV and
-0.2 mV from MID at their end). Taken
-every 0.5 us from 14 us on at every phase of the clock, the sign of X - MID equals itself one
-sample later 0.87 and 0.86 of the time, and 15 samples later 0.98 and 0.94: the orbit lies close
-to a multiple of the 2 MHz clock and slips slowly against it. In the model (model.stream, diode
+0.2 mV from MID at their end). Taken every 0.5 us from 14 us on at every phase of the clock, the
+sign of X - MID equals itself one sample later 0.87 and 0.86 of the time, and 15 samples later
+0.98 and 0.94: the orbit lies close to a multiple of the 2 MHz clock and slips slowly against it. In the model (model.stream, diode
 offset -40 mV) the orbit alternates nearly every sample, and its windows hold 751 to 796 of 1008
 samples equal to the sample two before.
 
 The health test now has a lag test. In each window of 1024 samples, from its 16th sample on, it
 counts for every lag from 1 to 16 the samples equal to the sample that many before, and fails
-when a count reaches 702 of the 1008. Sampling any periodic square wave, some lag up to 16 moves
+when a count reaches 788 of the 1008. Sampling any periodic square wave, some lag up to 16 moves
 its phase by at most 1/17 of a period, so that lag matches at least 15 of 17 samples. The cutoff
-is the smallest count that a source whose every raw bit keeps 0.7 bit of min-entropy, given the
-bits before it, reaches with probability at most 2^-20 per window over the 16 lags. The model's
-raw bits show 0.957 to 0.980 bit of most-common-value min-entropy (model bench), and four windows
-of model.stream bits at each of 0, +15 and -15 mV of diode offset match at most 557 of 1008.
-The 0.5 bit of the repetition and proportion cutoffs would give 788, above the model's periodic
-windows. At 0.8 bit (662) the lag test would fail independent bits with 795 of 1024 equal to the
-window's first, which belong to the proportion test, since they match at 0.65 of all lags.
+is the smallest count that a source whose every raw bit keeps 0.5 bit of min-entropy, given the
+bits before it, reaches with probability at most 2^-20 per window over the 16 lags: the entropy
+and false-alarm rate of the specification's two cutoffs. The model's own periodic orbit at -40 mV
+(751 to 796 of 1008) is therefore not caught in every window; the transistor orbits below are.
+
+The cutoff was first 702, for 0.7 bit per raw bit, which caught the model's periodic orbit as
+well. The model bench then printed the lag test's largest count over the million model bits at
+ss (a scratch ``signoff sim`` of the model bench): 688 of 1008, 14 below that cutoff, on a chaotic
+core. At ss the spiral is slow against the 2 MHz clock, so neighbouring raw bits are correlated,
+and over the life of a part some window would pass 702 and hold HEALTH_FAIL. The cutoff is now
+788, and the own row lag_quiet holds the model's largest count to at most 740, about three
+standard deviations below it, at every corner.
 
 Two scratch runs of the bits bench at tt, 540 us long with the health test in d_cosim, show it on
-the schematic. With -30 mV planted at the diode's reference, the first 1024 raw bits held no run
-longer than 8 and a ones fraction of 0.498, but 982 of them equalled the sample 15 before, and
-HEALTH_FAIL rose 369 us after the release; VALID never rose. Without the plant the core stayed
-chaotic, no lag matched more than 546 of the first 1024 raw bits, HEALTH_FAIL stayed low and
-VALID rose 513 us after the release.
+the schematic; they ran with the first cutoff of 702. With -30 mV planted at the diode's
+reference, the first 1024 raw bits held no run longer than 8 and a ones fraction of 0.498, but 982
+of them equalled the sample 15 before, and HEALTH_FAIL rose 369 us after the release; VALID never
+rose. At 788 the same bits reach the cutoff within the first window as well, about 90 samples later.
+Without the plant the core stayed chaotic, no lag matched more than 546 of the first 1024 raw
+bits, HEALTH_FAIL stayed low and VALID rose 513 us after the release.
 
 The test costs 16 history flops and sixteen 10-bit counters. The stock flow now places 1361 cells,
 285 of them taps, on a 160 um by 160 um die (flow bench of a scratch ``signoff sim``), against 253

@@ -229,15 +229,16 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
        to -83 and -108 mV, and the REF alarm (S3) raised HEALTH_FAIL 21 and 19 us after the
        release. At -30 mV REF drifted only to -23 mV in 150 us, and at -60 mV it stayed within
        -3 to +6 mV for 100 us, so HEALTH_FAIL stayed low in both. The health test now has a lag
-       test, which fails a window whose samples equal the sample 1 to 16 before at 702 of 1008
+       test, which fails a window whose samples equal the sample 1 to 16 before at 788 of 1008
        places (design notes, "Periodic orbit passed the health test"). The orbit at -30 and
        -60 mV matches itself 15 samples later 0.98 and 0.94 of the time. In a 540 us scratch run
-       at -30 mV (schematic, health test in d_cosim) HEALTH_FAIL rose 369 us after the release,
-       and VALID never did; without the plant VALID rose 513 us after the release. The capture
-       range itself stays open: nulling the offset during the hold, so that the servo trims only
-       what is left, is the proposed fix, and such a die now fails its start-up test instead.
-     - bits_mismatch, logic (model bits in the periodic orbit, a golden-ratio square wave,
-       periods of 16 and 17 samples, lag cutoff edges at lags 1 and 16)
+       at -30 mV (schematic, health test in d_cosim, an earlier lag cutoff of 702) HEALTH_FAIL
+       rose 369 us after the release, and VALID never did; without the plant VALID rose 513 us
+       after the release. The capture range itself stays open: nulling the offset during the
+       hold, so that the servo trims only what is left, is the proposed fix, and such a die now
+       fails its start-up test instead.
+     - bits_mismatch, logic (a golden-ratio square wave, periods of 16 and 17 samples, lag
+       cutoff edges at lags 1 and 16), model (own row lag_quiet)
    * - S2
      - NM started at VDDA after every release, so the mirror stayed off for 3 to 5 us and REF fell
        10 to 20 mV.

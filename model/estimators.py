@@ -139,3 +139,31 @@ def mcv_min_entropy(bits):
     p_hat = max(ones, count - ones) / count
     p_upper = min(1.0, p_hat + 2.576 * np.sqrt(p_hat * (1 - p_hat) / (count - 1)))
     return float(-np.log2(p_upper))
+
+
+def lag_matches(values, lags, skip):
+    """For each lag 1 to LAGS, the samples from SKIP on equal to the sample that lag before."""
+    values = np.asarray(values)
+    if values.ndim != 1:
+        raise ValueError("values must be one-dimensional")
+    if lags < 1 or skip < lags or len(values) <= skip:
+        raise ValueError("need 1 <= lags <= skip < number of values")
+    return np.array([int(np.sum(values[skip:] == values[skip - lag:len(values) - lag])) for lag in range(1, lags + 1)])
+
+
+def lag_peak(bits, window=1024, lags=16):
+    """Largest count, over every whole window of the series and every lag 1 to LAGS, of the samples
+    from the window's LAGS-th on equal to the sample that lag before, as the health test's lag
+    test counts them."""
+    if isinstance(bits, (str, bytes)) or bits is None:
+        raise TypeError("bits must be a sequence of 0 and 1")
+    bits = np.asarray(bits)
+    if bits.ndim != 1:
+        raise ValueError("bits must be one-dimensional")
+    if not 1 <= lags < window or len(bits) < window:
+        raise ValueError(f"need 1 <= lags < window <= {len(bits)} samples")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be 0 or 1")
+    windows = bits[:len(bits) // window * window].reshape(-1, window)
+    counts = [np.sum(windows[:, lags:] == windows[:, lags - lag:window - lag], axis=1) for lag in range(1, lags + 1)]
+    return int(np.max(counts))

@@ -55,14 +55,6 @@ def longest_run(values):
     return int(np.max(np.diff(bounds)))
 
 
-def lag_matches(values, lags, skip):
-    """For each lag 1 to LAGS, the samples from SKIP on equal to the sample that lag before."""
-    values = np.asarray(values)
-    if lags < 1 or skip < lags or len(values) <= skip:
-        raise ValueError("need 1 <= lags <= skip < number of values")
-    return np.array([int(np.sum(values[skip:] == values[skip - lag:len(values) - lag])) for lag in range(1, lags + 1)])
-
-
 def main(arguments):
     if len(arguments) not in (2, 3):
         raise SystemExit("usage: python3 -m model.stream COUNT FILE [DIODE_OFFSET_MV]")

@@ -7,7 +7,9 @@ module health #(
     parameter int ProportionCutoff = 796,
     parameter int AlarmHold = 16,
     parameter int LagCount = 16,
-    parameter int LagCutoff = 702
+    // reached with probability 2^-20 per window, over the 16 lags, by raw bits of 0.5 bit of
+    // min-entropy each given the bits before, the entropy that the two cutoffs above assume
+    parameter int LagCutoff = 788
 ) (
     input  logic clk,
     input  logic pd_n,

@@ -115,3 +115,55 @@ def test_mcv_of_a_constant_string_is_zero():
 def test_mcv_rejects_bad_input(bits):
     with pytest.raises((ValueError, TypeError)):
         estimators.mcv_min_entropy(bits)
+
+
+# lag matches and the lag test's peak
+
+def test_lag_matches_known_answer():
+    # period 3 of 0 0 1: lags 3 and 6 match everywhere, lags 1, 2, 4 and 5 at a third of places
+    values = np.array([0, 0, 1] * 40)
+    assert estimators.lag_matches(values, 6, 6).tolist() == [38, 38, 114, 38, 38, 114]
+
+
+def test_lag_matches_counts_the_lag_asked_for():
+    # a run of ones in zeros: lag 1 misses at the two edges, lag 2 at four places
+    values = np.zeros(40, dtype=int)
+    values[20:30] = 1
+    assert estimators.lag_matches(values, 2, 2).tolist() == [36, 34]
+
+
+@pytest.mark.parametrize("lags, skip, length", [(0, 4, 10), (5, 4, 10), (2, 10, 10)])
+def test_lag_matches_bad_arguments_fail(lags, skip, length):
+    with pytest.raises(ValueError):
+        estimators.lag_matches(np.zeros(length), lags, skip)
+
+
+def test_lag_peak_of_a_period_is_the_whole_window():
+    # period 5 repeats at lags 5, 10 and 15: every compared sample of every window matches
+    bits = np.tile([0, 1, 1, 0, 1], 1024 * 3 // 5 + 1)[:3072]
+    assert estimators.lag_peak(bits) == 1024 - 16
+
+
+def test_lag_peak_picks_the_worst_window_in_both_orders():
+    # one window repeating at lag 3, one drawn: the peak is the repeating window's, either order
+    rng = np.random.default_rng(5)
+    drawn = rng.integers(0, 2, 1024)
+    repeating = np.tile([1, 0, 0], 342)[:1024]
+    assert estimators.lag_peak(np.concatenate([drawn, repeating])) == 1008
+    assert estimators.lag_peak(np.concatenate([repeating, drawn])) == 1008
+    assert estimators.lag_peak(drawn) < 600
+
+
+def test_lag_peak_ignores_a_part_window_and_lags_beyond_its_count():
+    # period 17 is not counted with 16 lags; the trailing part window is left out
+    rng = np.random.default_rng(3)
+    bits = np.tile(rng.integers(0, 2, 17), 61)[:1024]
+    assert estimators.lag_peak(bits) < 1008
+    assert estimators.lag_peak(bits, lags=17) == 1024 - 17
+    assert estimators.lag_peak(np.concatenate([rng.integers(0, 2, 1024), np.ones(1000, dtype=int)])) < 600
+
+
+@pytest.mark.parametrize("bits", [np.zeros(1000), np.full(1024, 2), "0101", None, np.zeros((2, 1024))])
+def test_lag_peak_garbled_input_fails(bits):
+    with pytest.raises((TypeError, ValueError)):
+        estimators.lag_peak(bits)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import stream
+from model import estimators, stream
 
 
 def test_count_and_values(tmp_path):
@@ -39,33 +39,12 @@ def test_garbled_arguments_fail(tmp_path, monkeypatch, arguments):
     assert not (tmp_path / "bits.txt").exists()
 
 
-def test_lag_matches_known_answer():
-    # period 3 of 0 0 1: lags 3 and 6 match everywhere, lags 1, 2, 4 and 5 at a third of places
-    values = np.array([0, 0, 1] * 40)
-    counts = stream.lag_matches(values, 6, 6)
-    assert counts.tolist() == [38, 38, 114, 38, 38, 114]
-
-
-def test_lag_matches_counts_the_lag_asked_for():
-    # a run of ones in zeros: lag 1 matches all but the two edges, lag 2 all but four
-    values = np.zeros(40, dtype=int)
-    values[20:30] = 1
-    counts = stream.lag_matches(values, 2, 2)
-    assert counts.tolist() == [38 - 2, 38 - 4]
-
-
-@pytest.mark.parametrize("lags, skip, length", [(0, 4, 10), (5, 4, 10), (2, 10, 10)])
-def test_lag_matches_bad_arguments_fail(lags, skip, length):
-    with pytest.raises(ValueError):
-        stream.lag_matches(np.zeros(length), lags, skip)
-
-
 def test_offset_beyond_capture_gives_a_repeating_stream():
     # beyond the servo's capture range the core repeats itself within 16 samples
-    chaotic = stream.lag_matches(stream.bits(1040), 16, 16)
-    periodic = stream.lag_matches(stream.bits(1040, diode_offset_mv=-40), 16, 16)
-    assert chaotic.max() < 0.6 * 1024
-    assert periodic.max() > 0.7 * 1024
+    chaotic = estimators.lag_peak(stream.bits(1024))
+    periodic = estimators.lag_peak(stream.bits(1024, diode_offset_mv=-40))
+    assert chaotic < 0.6 * 1008
+    assert periodic > 0.7 * 1008
 
 
 def test_offset_argument(tmp_path):
