@@ -159,9 +159,9 @@ again.
      - 1, 1
      - the outputs, registered
 
-The stock OpenROAD flow on sky130hd (flow/run.py) places 1361 cells, 285 of them taps, with
-11956 um2 of cells in a core of 22296 um2 inside a 160 um by 160 um die, with 0 routing violations
-and 141.5 ns of setup and 0.105 ns of hold slack over the slow and fast corners with a 5% derate
+The stock OpenROAD flow on sky130hd (flow/run.py) places 1461 cells, 285 of them taps, with
+12194 um2 of cells in a core of 22296 um2 inside a 160 um by 160 um die, with 0 routing violations
+and 142.1 ns of setup and 0.103 ns of hold slack over the slow and fast corners with a 5% derate
 (flow bench, in the clean-clone .ci/run). The testbench (tb/health_tb.sv) drives it with
 20000 raw bits of the model, and with stuck, biased, periodic and cutoff-edge streams, and the reset test
 (tb/reset_tb.sv) checks that no output is unknown from power-up.
@@ -246,6 +246,11 @@ transistor macro and draws a million raw bits.
      - 0.970
      - 0.957
      - 0.980
+   * - lag test's largest count in a window, a million model bits (own row lag_quiet)
+     - at most 740
+     - 571
+     - 677
+     - 565
    * - ones fraction, a million model bits
      -
      - 0.491
@@ -253,9 +258,9 @@ transistor macro and draws a million raw bits.
      - 0.494
    * - time for a million samples (s)
      -
-     - 24
-     - 16
-     - 26
+     - 17
+     - 14
+     - 22
 
 These figures come from the model bench on the schematic in the whole ``signoff run
 signoff/hescro.toml`` of a clean-clone .ci/run. The transistors' centroid comes from a 64-sample

@@ -571,9 +571,10 @@ rose. At 788 the same bits reach the cutoff within the first window as well, abo
 Without the plant the core stayed chaotic, no lag matched more than 546 of the first 1024 raw
 bits, HEALTH_FAIL stayed low and VALID rose 513 us after the release.
 
-The test costs 16 history flops and sixteen 10-bit counters. The stock flow now places 1361 cells,
-285 of them taps, on a 160 um by 160 um die (flow bench of a scratch ``signoff sim``), against 253
-cells on 80 um by 80 um before.
+The test costs 16 history flops and sixteen 10-bit counters. The stock flow now places 1461 cells,
+285 of them taps, on a 160 um by 160 um die (flow bench of the clean-clone .ci/run), against 253
+cells on 80 um by 80 um before. In the same run the own row lag_quiet gave 571 (tt), 677 (ss) and
+565 (ff) against at most 740.
 
 Clamp at X against the periodic orbit
 -------------------------------------

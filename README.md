@@ -61,9 +61,10 @@ the second table.
 | samples before VALID | logic | at least 1024 | 1024 | | | met, model bits |
 | unknown outputs after reset | logic_reset | 0 | 0 | | | met |
 | routing violations | flow | 0 | 0 | | | met, stock flow |
-| worst setup slack (ns) | flow | at least 0 | 141.5 | | | met, stock flow |
-| worst hold slack (ns) | flow | at least 0 | 0.105 | | | met, stock flow |
+| worst setup slack (ns) | flow | at least 0 | 142.1 | | | met, stock flow |
+| worst hold slack (ns) | flow | at least 0 | 0.103 | | | met, stock flow |
 | time above MID, own row | bits | 0.45 to 0.55 | 0.485 | 0.544 | 0.484 | met, schematic |
+| lag test's largest count of 1008, a million model bits, own row | model | at most 740 | 571 | 677 | 565 | met, model |
 | outer swing (V), own row | bits | at least 0.17 | 0.293 | 0.193 | 0.428 | met, schematic |
 | VALID during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
 | HEALTH_FAIL during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
@@ -87,7 +88,7 @@ errors in the KLayout and Magic decks, LVS match, area 6390 um2.
 | diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
 
 Ten mismatch seeds of the bits bench at tt give ones fractions from 0.41 to 0.58
-(doc/bits_mismatch.rst). In the model bench a million samples of the model take about 16 to 26 s.
+(doc/bits_mismatch.rst). In the model bench a million samples of the model take about 14 to 26 s.
 The logic and flow rows run once, not at each corner. Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
 ![X against V2 at tt](doc/x_v2_tt.png)
@@ -107,7 +108,7 @@ signoff/), as `.ci/run` does:
 make test
 ```
 
-A whole sign-off run of both configurations takes 23 to 29 minutes on 8 cores, and .ci/run on a clean clone, which builds everything first, 24 to 31 minutes. While you work on one bench, run it alone
+A whole sign-off run of both configurations takes 23 to 29 minutes on 8 cores, and .ci/run on a clean clone, which builds everything first, 24 to 31 minutes (26.8 in the last run). While you work on one bench, run it alone
 at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
 
