@@ -97,7 +97,7 @@ build/netlist/nrcore.spice: spice/nrcore.spice build/netlist/bias.spice build/ne
 	cat $^ > $@
 
 # Records outside CI: bits, comparator offset and REF window threshold over mismatch seeds, crossings
-# of the ranges, the chaotic window
+# of the ranges with the short hold and the supply step, the chaotic window
 SIM = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim
 CROSSINGS := ss_cold,ss_hot,ff_hot_low,tt_rc_high,tt_rc_low
 
@@ -125,7 +125,7 @@ refwatch_mismatch: netlists layout venv
 
 crossings: netlists layout venv $(LOGIC)
 	# Write the record even where rows are missed, then fail with the simulation's status.
-	status=0; $(SIM) sweeps/crossings.toml bias midbuf diode_iv ota gyrator strongarm pdctl bits \
+	status=0; $(SIM) sweeps/crossings.toml bias midbuf diode_iv ota gyrator strongarm pdctl bits shorthold supply \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || status=$$?; \
 	$(PYTHON) -m model.record build/crossings/spec doc/crossings.rst "Figures at the crossings of the ranges" \
 	  && exit $$status

@@ -14,13 +14,18 @@ AFTER_RELEASE = 2e-6
 
 def figures(columns, vdda, vddd):
     """ones_fraction, scroll_changes, dwell_cv and the outer swing of one run."""
-    time, x, mid, raw, clock, release_pin = (columns[name] for name in ("time", "x", "mid", "raw", "clk", "pd_n"))
+    time, release_pin = columns["time"], columns["pd_n"]
     releases = waveform.rising_edges(time, release_pin, vdda / 2)
     if len(releases) != 1:
         raise SystemExit(f"PD_N rises {len(releases)} times, not once")
-    first = releases[0] + AFTER_RELEASE
+    return window_figures(columns, releases[0] + AFTER_RELEASE, vdda, vddd)
 
-    # take the samples from 2 us after the release
+
+def window_figures(columns, first, vdda, vddd):
+    """Bit and scroll figures of the 64 samples from the first rising CLK edge after first."""
+    time, x, mid, raw, clock = (columns[name] for name in ("time", "x", "mid", "raw", "clk"))
+
+    # take the samples from the first edge on
     edges = waveform.rising_edges(time, clock, vddd / 2)
     edges = edges[edges >= first][:SAMPLES]
     if len(edges) < SAMPLES:

@@ -113,23 +113,33 @@ def moving_average(time, signal, span):
     return average
 
 
-def wake_time(time, x, mid, outer_swing, release, settle=0.02, span=20e-9):
-    """Time from release until x has left the band |x - mid| < outer_swing / 2 on both sides.
+def settle_time(time, mid, settle=0.02, span=20e-9):
+    """Time from which mid stays within settle of its final value, or None if it never does.
 
-    Exits count only once mid is within settle of its final value for good. The settling test
-    reads mid averaged over span, so that the comparator's kickback spikes of a few ns do not
-    count as mid moving, and takes the final value as the median of the last tenth of the run.
-    Returns None when x never leaves on both sides.
+    The test reads mid averaged over span, so that the comparator's kickback spikes of a few ns do
+    not count as mid moving, and takes the final value as the median of the last tenth of the run.
     """
-    time, x, mid = (np.asarray(a, dtype=float) for a in (time, x, mid))
-    _check(time, x, mid)
+    time, mid = (np.asarray(a, dtype=float) for a in (time, mid))
+    _check(time, mid)
     smooth = moving_average(time, mid, span)
     final = float(np.median(smooth[time >= time[0] + 0.9 * (time[-1] - time[0])]))
     if not final > 0:
         raise ValueError("mid has no final value above ground")
     outside = np.abs(smooth - final) > settle * final
     settled = time[np.flatnonzero(outside)[-1] + 1] if np.any(outside) else time[0]
-    if settled >= time[-1]:
+    return None if settled >= time[-1] else float(settled)
+
+
+def wake_time(time, x, mid, outer_swing, release, settle=0.02, span=20e-9):
+    """Time from release until x has left the band |x - mid| < outer_swing / 2 on both sides.
+
+    Exits count only once mid is within settle of its final value for good (settle_time).
+    Returns None when x never leaves on both sides.
+    """
+    time, x, mid = (np.asarray(a, dtype=float) for a in (time, x, mid))
+    _check(time, x, mid)
+    settled = settle_time(time, mid, settle, span)
+    if settled is None:
         return None
     start = max(settled, release)
     exits = band_exits(time, x, mid, outer_swing / 2, start=start)

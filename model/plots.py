@@ -108,12 +108,40 @@ def model(folders, target, title):
     _save(figure, trace, target, title)
 
 
-KINDS = {"phase": phase, "wakeup": wakeup, "diode": diode, "model": model}
+def trace(folders, target, title):
+    """X, V2 and MIDG, and REF - MIDG, against time from the trace.txt of each run folder."""
+    figure, axes = plt.subplots(2, len(folders), figsize=(4.5 * len(folders), 5), dpi=100, squeeze=False)
+    for column, folder in enumerate(folders):
+        columns = waveform.read(Path(folder) / "trace.txt", ["x", "v2", "ref", "midg", "mid"])
+        time = columns["time"] * 1e6
+        keep = time >= 9.5
+        nodes, offset = axes[0][column], axes[1][column]
+
+        # tank nodes about the filtered mid-rail
+        for name in ("x", "v2", "midg"):
+            nodes.plot(time[keep], columns[name][keep], linewidth=0.3 if name != "midg" else 0.8, label=name.upper())
+        nodes.set_ylabel("V")
+        nodes.set_title(f"{Path(folder).parent.name} at {Path(folder).name}", fontsize=9)
+        nodes.legend(fontsize=7, loc="lower right")
+        nodes.grid(True, linewidth=0.3)
+
+        # the diode's reference against the inductor's
+        offset.plot(time[keep], (columns["ref"][keep] - columns["midg"][keep]) * 1e3, linewidth=0.6)
+        offset.set_xlabel("time (us)")
+        offset.set_ylabel("REF - MIDG (mV)")
+        offset.grid(True, linewidth=0.3)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
+KINDS = {"phase": phase, "wakeup": wakeup, "diode": diode, "model": model, "trace": trace}
 
 
 def main():
     if len(sys.argv) < 5 or sys.argv[1] not in KINDS:
-        raise SystemExit("usage: python -m model.plots phase|wakeup|diode|model OUTPUT_PNG TITLE RUN_FOLDER...")
+        raise SystemExit("usage: python -m model.plots phase|wakeup|diode|model|trace OUTPUT_PNG TITLE RUN_FOLDER...")
     kind, target, title, folders = sys.argv[1], Path(sys.argv[2]), sys.argv[3], sys.argv[4:]
     if kind == "phase":
         phase(folders[0], target, title)

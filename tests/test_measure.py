@@ -132,6 +132,29 @@ def test_wake_time_late_mid_step_holds_off_exits():
     assert measure.wake_time(time, x, mid, 0.3, release=0.2e-6) is None
 
 
+def test_settle_time_known_answer():
+    # MID ramps to 0.9 V by 0.3 us and is within 2% from 0.294 us on
+    time, x, mid = wake_signal(1, 1.0e-6, 1.6e-6)
+    assert measure.settle_time(time, mid) == pytest.approx(0.294e-6 + 10e-9, abs=3e-9)
+
+
+def test_settle_time_late_step_and_spikes():
+    # a 5% step at 1.3 us moves the settling there; 2 ns spikes of 25 mV do not
+    time, x, mid = wake_signal(1, 1.0e-6, 1.6e-6)
+    spikes = ((time % 0.25e-6) < 2e-9) & (time > 0.5e-6)
+    assert measure.settle_time(time, mid + 0.025 * spikes) < 0.35e-6
+    stepped = mid - 0.045 * (time < 1.3e-6) * (time > 0.3e-6)
+    assert measure.settle_time(time, stepped) == pytest.approx(1.3e-6, abs=25e-9)
+
+
+def test_settle_time_rejects_garbled():
+    time, x, mid = wake_signal(1, 1.0e-6, 1.6e-6)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, np.zeros_like(mid))
+    with pytest.raises(ValueError):
+        measure.settle_time(time[:-1], mid)
+
+
 def test_moving_average_known_answer():
     time = np.linspace(0, 1e-6, 1001)
     ramp = time / 1e-6

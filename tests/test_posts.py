@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import bits, ramp, waveform, wakeup
+from model import bits, ramp, shorthold, supply, waveform, wakeup
 
 VDD = 1.8
 MID = 0.9
@@ -16,9 +16,9 @@ def write(path, time, *signals):
     np.savetxt(path, np.column_stack(columns))
 
 
-def bits_signals(pattern):
+def bits_signals(pattern, end=40e-6):
     """2 MHz clock from 0.25 us, RAW set just after each rising edge, X jumping scrolls every 0.3 us."""
-    time = np.arange(0, 40e-6, 1e-9)
+    time = np.arange(0, end, 1e-9)
     phase = (time - 0.25e-6) % 0.5e-6
     clock = np.where((time >= 0.25e-6) & (phase < 0.25e-6), VDD, 0.0)
     edge = np.floor((time - 0.25e-6 - 5e-9) / 0.5e-6).astype(int)
@@ -166,3 +166,73 @@ def test_ramp_low_supply_fails(tmp_path):
     columns = waveform.read(tmp_path / "ramp.txt", ["x", "mid", "vdda"])
     with pytest.raises(SystemExit):
         ramp.figures(columns, 1.98)
+
+
+def shorthold_signals(first_side):
+    """bits_signals with MID rising over 0.3 us from the release at 0.1 us, X on MID until 0.6 us,
+    one side from 0.6 us, the other from 0.9 us, then scroll changes every 0.3 us."""
+    pattern = [0] * 4 + [1, 1, 0, 0] * 16 + [1] * 10
+    time, x, mid, raw, clock, pd_n = bits_signals(pattern)
+    mid = MID * np.clip((time - 0.1e-6) / 0.3e-6, 0.0, 1.0)
+    side = np.where(((time - 0.6e-6) // 0.3e-6) % 2 == 0, first_side, -first_side)
+    x = np.where(time < 0.6e-6, mid, MID + 0.3 * side)
+    return time, x, mid, raw, clock, pd_n
+
+
+@pytest.mark.parametrize("first_side", [1.0, -1.0])
+def test_shorthold_known_answer(tmp_path, first_side):
+    write(tmp_path / "shorthold.txt", *shorthold_signals(first_side))
+    columns = waveform.read(tmp_path / "shorthold.txt", ["x", "mid", "raw", "clk", "pd_n"])
+    found = shorthold.figures(columns, VDD, VDD)
+    # both sides reached 0.8 us after the release, whichever comes first
+    assert found["t_wake_us"] == pytest.approx(0.8, abs=0.01)
+    # MID within 2% from 0.294 us after the release, read through the 20 ns average
+    assert found["t_mid_settle_us"] == pytest.approx(0.304, abs=0.005)
+    assert found["ones_fraction"] == pytest.approx(0.5)
+    assert found["scroll_changes"] == pytest.approx(32 / 0.3, abs=2)
+    assert found["dwell_cv"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_shorthold_one_side_fails(tmp_path):
+    time, x, mid, raw, clock, pd_n = shorthold_signals(1.0)
+    x = np.maximum(x, MID)
+    write(tmp_path / "shorthold.txt", time, x, mid, raw, clock, pd_n)
+    columns = waveform.read(tmp_path / "shorthold.txt", ["x", "mid", "raw", "clk", "pd_n"])
+    with pytest.raises(SystemExit):
+        shorthold.figures(columns, VDD, VDD)
+
+
+def supply_signals(back_at):
+    """bits_signals over 44 us with the supply up in 1 us, 0.1 V lower from 3 us, and back at back_at."""
+    # one in four ones from the 17th edge at 8.25 us, all ones before it
+    pattern = [1] * 16 + [1, 0, 0, 0] * 16 + [1] * 10
+    time, x, mid, raw, clock, pd_n = bits_signals(pattern, end=44e-6)
+    supply = np.interp(time, [0, 1e-6, 3e-6, 4e-6, back_at - 1e-6, back_at], [0, VDD, VDD, VDD - 0.1, VDD - 0.1, VDD])
+    return time, x, mid, raw, clock, supply
+
+
+def test_supply_known_answer(tmp_path):
+    write(tmp_path / "supply.txt", *supply_signals(7e-6))
+    columns = waveform.read(tmp_path / "supply.txt", ["x", "mid", "raw", "clk", "vdda"])
+    found = supply.figures(columns, VDD, VDD)
+    assert found["t_back_us"] == pytest.approx(7.0, abs=0.05)
+    assert found["ones_fraction"] == pytest.approx(0.25)
+    assert found["scroll_changes"] == pytest.approx(32 / 0.3, abs=2)
+
+
+def test_supply_never_back_fails(tmp_path):
+    time, x, mid, raw, clock, supply_pin = supply_signals(7e-6)
+    supply_pin[time > 3e-6] = VDD - 0.1
+    write(tmp_path / "supply.txt", time, x, mid, raw, clock, supply_pin)
+    columns = waveform.read(tmp_path / "supply.txt", ["x", "mid", "raw", "clk", "vdda"])
+    with pytest.raises(SystemExit):
+        supply.figures(columns, VDD, VDD)
+
+
+def test_supply_never_moves_fails(tmp_path):
+    time, x, mid, raw, clock, supply_pin = supply_signals(7e-6)
+    supply_pin = np.minimum(time / 1e-6, 1.0) * VDD
+    write(tmp_path / "supply.txt", time, x, mid, raw, clock, supply_pin)
+    columns = waveform.read(tmp_path / "supply.txt", ["x", "mid", "raw", "clk", "vdda"])
+    with pytest.raises(SystemExit):
+        supply.figures(columns, VDD, VDD)
