@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlists clean clean-netlists venv test pytest signoff macro plots bits_mismatch crossings window \
-  comparator_mismatch refwatch_mismatch
+  comparator_mismatch refwatch_mismatch phases
 
 all: netlists
 
@@ -128,6 +128,15 @@ crossings: netlists layout venv $(LOGIC)
 	status=0; $(SIM) sweeps/crossings.toml bias midbuf diode_iv ota gyrator strongarm pdctl bits shorthold supply \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || status=$$?; \
 	$(PYTHON) -m model.record build/crossings/spec doc/crossings.rst "Figures at the crossings of the ranges" \
+	  && exit $$status
+
+# Releases over the CLK period: 10 ns before and after the rising edge at 10.25 us, then every 100 ns
+PHASES := 10.24u,10.26u,10.36u,10.46u,10.56u,10.66u
+
+phases: netlists layout venv $(LOGIC)
+	status=0; $(SIM) signoff/hescro.toml shorthold --corner tt,ss,ff --at trel=$(PHASES) -j $(JOBS) \
+	  --out build/phases || status=$$?; \
+	$(PYTHON) -m model.record build/phases/spec doc/phases.rst "Release over the phases of CLK" \
 	  && exit $$status
 
 ALPHA ?= 10.7

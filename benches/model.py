@@ -101,15 +101,22 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 vck ck 0 0
 
-* every block on X as in the core, with the diode centred on MID, the park switches open and the
-* servo's REF held on MID
-xnr vdda 0 pd pdb pd pdb x v2 mid vbn vbp nrcore
+* every block on X as in the core, with the park switches open
+xnr vdda 0 pd pdb pd pdb x v2 refq vbn vbp nrcore
 xmid vdda 0 pd pdb vbp mid midbuf
 eyq yq 0 mid 0 1
 xpark vdda 0 pd pdb pd pdb x vbp v2 yq mid park
-vrefq refq mid 0
-xservo vdda 0 pd pdb pd pdb vbn x mid refq servo
+xservo vdda 0 pd pdb pd pdb vbn x midg refq servo
 xsa vdda 0 ck x mid raw strongarm
+
+* the diode's reference on REF, on the servo's CS to MIDG behind the gyrator's filter, held on MIDG
+* at DC by a 1 H inductor as in the xcap bench
+xf1 mid f1 0 sky130_fd_pr__res_high_po w=1 l=2.7
+xf2 f1 f2 0 sky130_fd_pr__res_high_po w=1 l=2.7
+xf3 f2 f3 0 sky130_fd_pr__res_high_po w=1 l=2.7
+xf4 f3 midg 0 sky130_fd_pr__res_high_po w=1 l=2.7
+xcf midg 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mf=1
+lrefq refq midg 1
 xc1 x 0 sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l} mf=1
 
 * X held on MID with 1 V of AC and V2 on MID; R's current is taken out again

@@ -7,15 +7,23 @@ vpdb pdb 0 {vdd}
 vck ck 0 0
 
 * every block on X as in spice/core.spice and spice/hescro.spice: diode and R (nrcore), servo
-* input, park switch open, comparator and C1. The diode's reference is MID, with the servo's REF
-* output held there.
-xnr vdda 0 pd pdb pd pdb x v2 mid vbn vbp nrcore
+* input, park switch open, comparator and C1
+xnr vdda 0 pd pdb pd pdb x v2 refq vbn vbp nrcore
 xmid vdda 0 pd pdb vbp mid midbuf
 eyq yq 0 mid 0 1
 xpark vdda 0 pd pdb pd pdb x vbp v2 yq mid park
-vrefq refq mid 0
-xservo vdda 0 pd pdb pd pdb vbn x mid refq servo
+xservo vdda 0 pd pdb pd pdb vbn x midg refq servo
 xsa vdda 0 ck x mid raw strongarm
+
+* The diode's reference is REF, on the servo's CS to MIDG behind the gyrator's filter as in the
+* core. A 1 H inductor holds REF on MIDG at DC, where the servo has no loop here, and leaves it
+* free over the band of the fit.
+xf1 mid f1 0 sky130_fd_pr__res_high_po w=1 l=2.7
+xf2 f1 f2 0 sky130_fd_pr__res_high_po w=1 l=2.7
+xf3 f2 f3 0 sky130_fd_pr__res_high_po w=1 l=2.7
+xf4 f3 midg 0 sky130_fd_pr__res_high_po w=1 l=2.7
+xcf midg 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mf=1
+lrefq refq midg 1
 
 * C1 as drawn in the core
 xc1 x 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1

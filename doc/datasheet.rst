@@ -59,11 +59,13 @@ With PD_N low every bias is off, the clock is stopped inside clkbuf, MID is pull
 and Y are switched to MID. X follows V2 through R. No current flows through R or the mid-rail
 divider.
 
-When PD_N rises, the bias and the mid-rail buffer start at once and MID settles within 2% in about
-0.2 us. V2 and Y stay on MID until HVY falls on the first falling CK edge after a rising one, 0.25 to
-0.75 us after the release depending on the phase of CLK. Until then the Chua diode is switched off and a bias current
-into R holds X 22 to 56 mV above MID. X is let go 6 to 9 ns after V2 and Y, and the core grows
-out of the unstable origin into both scrolls.
+When PD_N rises, the bias and the mid-rail buffer start at once. With the whole macro on it, MID is
+within 2% of its final value 0.27 us (tt), 0.30 us (ss) and 0.29 to 0.34 us (ff) after the release.
+V2 and Y stay on MID until HVY falls on the first falling CK edge after a rising one, and X is let
+go 6 to 9 ns later, 0.30 to 0.80 us after the release depending on the phase of CLK (make phases).
+Until then the Chua diode is switched off and a bias current into R holds X 22 to 56 mV above MID.
+At the shortest hold the let-go can come before MID has settled, which the servo allows for (see
+below). After the let-go the core grows out of the unstable origin into both scrolls.
 
 After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th falling
 CLK edge after the power-on latch lets go. CLK must therefore run for 8 us after the supplies are
@@ -81,7 +83,12 @@ offset.
 While X is held, REF is switched to MIDG, the filtered mid-rail that the gyrator also takes as its
 reference, so every let-go starts with the diode centred on the inductor's reference. After the
 let-go the servo low-passes X (450 kOhm and 1 pF) and integrates its difference from MIDG with a
-10 nA transconductor into 1.6 pF, at most 6 mV/us. Over the 64 samples of the bits bench REF moves
+10 nA transconductor into 1.6 pF, at most 6 mV/us. Both capacitors return to MIDG, not VSS, so REF
+and the filtered X move with MIDG at once when MID ends its settling after an early let-go or
+follows the supply, and only the offset of X's mean moves REF. Released at six phases over the CLK
+period, the core is chaotic at tt, ss and ff, with REF within 4.5 mV of MIDG 300 ns after the
+let-go (make phases). It stays chaotic while both supplies move 0.1 V into the range and back with
+1 us edges (supply bench). Over the 64 samples of the bits bench REF moves
 by a few millivolts at a typical die and by up to about 10 mV across mismatch samples (bits_mismatch
 record). The servo corrects an offset only while the core is chaotic. A die whose combined diode and
 inductor offset exceeds about 17 mV falls into the periodic orbit, and a core held in one scroll
@@ -650,11 +657,14 @@ Known limitations
 - With nrcore's extracted netlist in place of its schematic, the core stays in one scroll at ss.
   The macro's figures therefore come from nrcore's schematic, and nrcore's own figures (ga_r,
   centre offset, area) from its extracted netlist.
-- At tt with high resistor and capacitor corners, 1.62 V and -40 C, the core falls into the periodic
-  orbit (dwell_cv 0.016). There the REF alarm raises HEALTH_FAIL within the bits bench's 64
-  samples, and the orbit repeats itself at lags the lag test counts (scratch run, schematic; design
-  notes, "Clamp at X against the periodic orbit"). The other crossings of the ranges are chaotic
-  (doc/crossings.rst).
+- The five crossings of the ranges in the crossings record (make crossings, schematic) are chaotic
+  in the bits, shorthold and supply benches. Other crossings of the ranges were not run there.
+- A step of both supplies across the whole range (1.98 to 1.62 V and back) with 10 ns edges throws
+  the core into the large orbit. MID moves by 0.2 V within the edge, while C1, C2 and CL hold the
+  tank against VSS. The same step with 100 ns edges, and a 0.1 V step with 10 ns edges, leave the
+  core chaotic (scratch runs of the supply bench at tt, schematic). REF stays within 12 mV of MIDG,
+  so the REF alarm does not fire. The lag test is meant to fail the orbit, which was not run for
+  this case.
 - The large periodic orbit around both scrolls is an attractor of the core beside the double
   scroll. A core started on it never comes back (orbit bench, 20 us at tt, ss and ff, schematic),
   and the own row orbit_return stands in the pending list. Which attractor the release reaches

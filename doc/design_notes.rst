@@ -275,10 +275,16 @@ gives:
 ======  =====  =====  ==========  =============  ======
 corner  alpha  beta   band        margin         orbit
 ======  =====  =====  ==========  =============  ======
-tt      12.71  17.26  11.4-19.1   10.8%          coexists
-ss      13.39  14.43  11.4-17.1   18.7%          coexists
-ff      12.12  17.79  10.4-18.4   3.3%           coexists
+tt      12.67  17.26  11.1-19.1   10.8%          coexists
+ss      13.30  14.43  11.4-17.4   20.4%          coexists
+ff      11.93  17.79  10.4-18.1   1.9%           coexists
 ======  =====  =====  ==========  =============  ======
+
+The xcap bench and the model's load on X hold the diode's reference on REF, on the servo's CS to
+MIDG as in the core, and the servo's filter on MIDG. Before CS moved to MIDG they held REF on MID,
+with CS then loading MID by 1.6 pF, and gave 10.8%, 18.7% and 3.3%. With the old servo in the new
+benches X carries 253, 270 and 235 fF, against 254, 272 and 239 fF now, so the move of CS and CF
+itself lowers alpha at ff by about 2%.
 
 At ff beta sits near the band's upper edge, short of the 10% aimed at. CL of 19.4 um in place of
 18.4 um, with Rz unchanged, was tried to move beta down by 8%. It also makes the inductor less
@@ -410,6 +416,53 @@ periodic orbit (outer swing 0.71 V). The hold switch is now 2 um wide and holds 
 shares the inductor's reference at every let-go. Held on MID directly, the wider switch cost the
 mid-rail buffer 4 to 6 degrees of phase margin in the hold state.
 
+REF held against VSS after the let-go
+-------------------------------------
+
+The servo's integrating capacitor CS (1.6 pF) and its filter capacitor CF (1 pF) returned to VSS.
+After the let-go REF therefore stayed where MIDG had been, while MIDG follows MID and MID follows
+VDDA/2, so whatever moved MID afterwards moved the diode's centre against the inductor's reference
+by as much. Two cases showed it in the shorthold and supply benches (``signoff sim`` at tt, ss and
+ff, schematic):
+
+- Released 10 ns before a rising CLK edge, the core is let go on the next falling edge, 0.30 to
+  0.32 us after PD_N. MID was then still 30 mV (tt) and 53 mV (ss) below its final value, and
+  MIDG 16 to 44 mV below MID. REF - MIDG was -63 mV (tt), -99 mV (ss) and -14 mV (ff) 300 ns after
+  the let-go, and the core ended in the large orbit at every corner (dwell_cv 0.022, 0.061 and
+  0.013).
+- Both supplies moved 0.1 V into the range and back with 1 us edges while the core ran. MID moved
+  by 58 to 74 mV, REF - MIDG reached +71 mV (tt), -94 mV (ss) and +61 mV (ff), and the core fell
+  into the large orbit at every corner.
+
+CS on VSS also loaded MID through the hold switches while MID rose, which slowed MID's settling in
+the macro beyond the shortest hold. The same lag of REF behind MID left the core in the large orbit
+at tt with high resistance and capacitance, 1.62 V and -40 C, where REF - MID was -33 mV 2 us
+after the release (make crossings).
+
+CS and CF now return to MIDG (the servo's MID pin). REF and XF then move with MIDG at once, and the
+10 nA of the servo's transconductor moves REF only for the offset of X's mean. Released at six
+phases over the CLK period (make phases), the core is chaotic at tt, ss and ff, with REF within
+4.5 mV of MIDG 300 ns after the let-go. Through the supply step REF stays within 5 to 11 mV of
+MIDG, which is the servo's ordinary excursion, and the core stays chaotic at every corner. The
+shorthold and supply benches are chaotic at the five crossings of make crossings too, where the
+one at tt with high resistance and capacitance now keeps REF within 2 mV of MID 2 us after the
+release. At tt, a step of 0.36 V (1.98 to 1.62 V and back) with 100 ns, 300 ns or 1 us edges,
+and a step of 0.1 V with 10 ns edges, also leave the core chaotic (scratch runs of the supply bench
+with its levels and edges set by ``--at``). With CS off MID's path during the hold, MID is within
+2% of its final value 0.27 us (tt), 0.30 us (ss) and 0.29 to 0.34 us (ff) after the release in the
+macro.
+
+The step of 0.36 V with 10 ns edges still ends in the large orbit, with REF within 12 mV of MIDG.
+MID then falls by 0.2 V within the edge, while C1, C2 and CL hold X, V2 and Y against VSS, so the
+core's state is thrown 0.2 V off its attractor, beyond the 0.75 Vk from which a start falls into
+the orbit. This follows from the tank's return to VSS and stands in the datasheet's known
+limitations.
+
+.. image:: ref_midg.png
+
+The figure is drawn by ``python -m model.plots trace`` from the trace.txt of the shorthold and
+supply runs at tt, before and after the change.
+
 MIDG load missing from the midbuf bench
 ---------------------------------------
 
@@ -446,8 +499,9 @@ First release edge
 
 V2 and Y were let go on the second rising CK edge after the release, so 1 us of the 2 us wake-up
 went to waiting when PD_N rose just after an edge. The second release flop now takes the falling
-edge, so the release comes 0.25 to 0.75 us after PD_N, which is still later than MID settles
-(0.2 us at tt in the midbuf bench).
+edge, so the let-go comes 0.30 to 0.80 us after PD_N. The shortest of these holds can end before
+MID has settled in the macro, which the servo allows for (see "REF held against VSS after the
+let-go").
 
 Comparator kickback on X and MID
 --------------------------------
@@ -753,10 +807,10 @@ cells on 80 um by 80 um before. In the same run the own row lag_quiet gave 571 (
 Clamp at X against the periodic orbit
 -------------------------------------
 
-At tt transistors with high resistor and capacitor corners, 1.62 V and -40 C, the core runs in the
-periodic orbit after the release, and so does a core whose offset lies beyond the servo's capture
-range. A scratch run of the bits bench at that crossing with the present design (schematic) gave
-dwell_cv 0.016, an outer swing of 0.70 V and 463 scroll changes, as the crossings record did. The
+At tt transistors with high resistor and capacitor corners, 1.62 V and -40 C, the core ran in the
+periodic orbit after the release, as does a core whose offset lies beyond the servo's capture
+range. A scratch run of the bits bench at that crossing with the design of that time (schematic)
+gave dwell_cv 0.016, an outer swing of 0.70 V and 463 scroll changes, as the crossings record did. The
 servo ran REF from -33 to -82 mV, the REF alarm was high for 33.8 us and HEALTH_FAIL rose within
 the 64 samples. Taken every 0.5 us from 14 us on at every clock phase, the sign of X - MID there
 equals itself 8 and 11 samples later 0.89 of the time, so the lag test would fail it as well. The
@@ -778,7 +832,10 @@ series with the diode's reference:
    from 0.34 to 0.51 mA, the servo ran REF to +41 mV and the REF alarm was high for 10.8 us.
 
 The orbit shrinks with the clamp but stays, and a clamp strong enough to bite at -40 C eats the
-double scroll at 125 C, where the threshold is about 0.2 V lower. No clamp is kept.
+double scroll at 125 C, where the threshold is about 0.2 V lower. No clamp is kept. The orbit at
+the crossing came from REF left behind MID at the let-go (REF - MID was -33 mV 2 us after the
+release), and the core is chaotic there since CS returns to MIDG (see "REF held against VSS after
+the let-go").
 
 Diode outer slope and lag
 -------------------------

@@ -24,7 +24,7 @@ First review
      - high
      - In power-down V2 and Y are switched to MID, which is pulled to VSS, and X follows V2
        through R. On release V2 and Y stay on MID until HVY falls on the first falling CK edge
-       after a rising one, 0.25 to 0.75 us later, while MID settles within 2% in about 0.2 us.
+       after a rising one, 0.30 to 0.80 us later, while MID settles within 2% in 0.27 to 0.34 us.
        Until then the diode is off and a bias current into R holds X 22 to 56 mV above MID. X is
        let go about 6 ns after V2 and Y (park, pdctl, nrcore).
      - bits (dwell_cv) and wakeup at every corner
@@ -266,9 +266,8 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
    * - S5
      - At the earliest let-go MIDG is still 2.6 to 8.3 mV from its final value, which REF keeps.
      - medium
-     - Open. The servo removes it at up to 6 mV/us. The bits run prints REF - MID 2 us after the
-       release (ref_start_mv).
-     - bits (ref_start_mv)
+     - CS and CF return to MIDG, so REF follows MIDG to its final value (fifth review).
+     - bits (ref_start_mv), shorthold (ref_after_mv)
    * - S6
      - The servo makes consecutive bits slightly anticorrelated (lags 1 to 4 from -0.011 to -0.034
        in 76,000 model bits).
@@ -316,8 +315,8 @@ notes, unless a line says otherwise.
        Over ten mismatch seeds (make bits_mismatch) the landed core is chaotic on 9 at tt, 4
        at ss and 6 at ff. Seed 2 at tt, seeds 1, 2, 3, 5 and 8 at ss and seeds 2, 4, 7 and 9 at
        ff end in the large orbit (dwell_cv 0.009 to 0.036), and seed 6 at ss changes scroll only
-       52 times. The ones fraction stays within 0.41 to 0.67. make crossings gives the double
-       scroll at four crossings and the orbit at tt_rc_high, as before.
+       52 times. The ones fraction stays within 0.41 to 0.67. make crossings gave the double
+       scroll at four crossings and the orbit at tt_rc_high, which the fifth review's fix removed.
      - orbit (own row orbit_return, pending), window, bits_mismatch
    * - 2
      - The diode has no outer positive slope between the double scroll's swing and the orbit's.
@@ -388,3 +387,25 @@ notes, unless a line says otherwise.
      - low
      - make netlists builds nrcore's netlist with the leaf cells.
      - .ci/run on a clean clone
+
+Fifth review
+------------
+
+A review of the landed macro released it at other phases of CLK and changed the supply while the
+core ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Released 10 ns before a rising CLK edge, or through a 0.1 V supply step, REF lagged MIDG
+       and the core fell into the large orbit.
+     - high
+     - CS and CF return to MIDG (design notes, "REF held against VSS after the let-go").
+     - shorthold, supply, phases

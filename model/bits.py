@@ -1,6 +1,5 @@
 """Figures of the bits bench"""
 
-import os
 import sys
 
 import numpy as np
@@ -52,10 +51,7 @@ def window_figures(columns, first, vdda, vddd):
 
 def main():
     columns = waveform.read(waveform.run_folder() / "bits.txt", ["x", "mid", "raw", "clk", "pd_n"])
-    vdda = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
-    for name, value in figures(columns, vdda, vddd).items():
-        print(f"{name} = {value:.6g}")
+    waveform.report(figures(columns, *waveform.supplies()))
 
 
 if __name__ == "__main__":

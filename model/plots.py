@@ -109,9 +109,14 @@ def model(folders, target, title):
 
 
 def trace(folders, target, title):
-    """X, V2 and MIDG, and REF - MIDG, against time from the trace.txt of each run folder."""
-    figure, axes = plt.subplots(2, len(folders), figsize=(4.5 * len(folders), 5), dpi=100, squeeze=False)
-    for column, folder in enumerate(folders):
+    """X, V2 and MIDG, and REF - MIDG, against time from the trace.txt of each run folder.
+
+    A folder given as LABEL=FOLDER is titled LABEL, any other by its bench and corner.
+    """
+    figure, axes = plt.subplots(2, len(folders), figsize=(3.6 * len(folders), 5), dpi=100, squeeze=False)
+    for column, entry in enumerate(folders):
+        label, _, folder = entry.rpartition("=")
+        label = label or f"{Path(folder).parent.name} at {Path(folder).name}"
         columns = waveform.read(Path(folder) / "trace.txt", ["x", "v2", "ref", "midg", "mid"])
         time = columns["time"] * 1e6
         keep = time >= 9.5
@@ -121,7 +126,7 @@ def trace(folders, target, title):
         for name in ("x", "v2", "midg"):
             nodes.plot(time[keep], columns[name][keep], linewidth=0.3 if name != "midg" else 0.8, label=name.upper())
         nodes.set_ylabel("V")
-        nodes.set_title(f"{Path(folder).parent.name} at {Path(folder).name}", fontsize=9)
+        nodes.set_title(label, fontsize=9)
         nodes.legend(fontsize=7, loc="lower right")
         nodes.grid(True, linewidth=0.3)
 

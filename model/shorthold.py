@@ -1,6 +1,5 @@
 """Figures of the shorthold bench"""
 
-import os
 import sys
 
 from model import bits, measure, waveform
@@ -24,10 +23,7 @@ def figures(columns, vdda, vddd):
 
 def main():
     columns = waveform.read(waveform.run_folder() / "shorthold.txt", ["x", "mid", "raw", "clk", "pd_n"])
-    vdda = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
-    for name, value in figures(columns, vdda, vddd).items():
-        print(f"{name} = {value:.6g}")
+    waveform.report(figures(columns, *waveform.supplies()))
 
 
 if __name__ == "__main__":

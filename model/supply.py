@@ -1,6 +1,5 @@
 """Figures of the supply bench"""
 
-import os
 import sys
 
 import numpy as np
@@ -34,10 +33,7 @@ def figures(columns, vdda, vddd):
 
 def main():
     columns = waveform.read(waveform.run_folder() / "supply.txt", ["x", "mid", "raw", "clk", "vdda"])
-    vdda = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", vdda))
-    for name, value in figures(columns, vdda, vddd).items():
-        print(f"{name} = {value:.6g}")
+    waveform.report(figures(columns, *waveform.supplies()))
 
 
 if __name__ == "__main__":

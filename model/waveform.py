@@ -19,6 +19,18 @@ def run_folder():
     return Path(folder)
 
 
+def supplies():
+    """VDDA and VDDD of the current bench run, VDDD defaulting to VDDA."""
+    vdda = float(os.environ["SIGNOFF_VDD"])
+    return vdda, float(os.environ.get("SIGNOFF_VDDD", vdda))
+
+
+def report(figures):
+    """Print each figure as a 'name = value' line of the bench log."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def read(path, names):
     """Columns of a wrdata file as a dict: time, then one entry per name."""
     path = Path(path)

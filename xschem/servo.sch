@@ -90,8 +90,8 @@ C {lab_pin.sym} 2020 300 0 0 {name=l48 lab=VDDA}
 T {complement of MRN} 2040 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CS W=40 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l49 lab=REF}
-C {lab_pin.sym} 0 530 0 0 {name=l50 lab=VSS}
-T {1.6 pF: at most 6 mV/us at 10 nA, a loop time constant near 1 us} 40 540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 530 0 0 {name=l50 lab=MID}
+T {1.6 pF: at most 6 mV/us at 10 nA, a loop time constant near 1 us. To MIDG, not VSS, so REF keeps its offset from MIDG while MID ends its settling or follows the supply} 40 540 0 0 0.15 0.15 {}
 C {capa.sym} 400 500 0 0 {name=Cw1 m=1 value=2f}
 C {lab_pin.sym} 400 470 0 0 {name=l51 lab=NM}
 C {lab_pin.sym} 400 530 0 0 {name=l52 lab=VSS}
@@ -106,8 +106,8 @@ C {lab_pin.sym} 1200 530 0 0 {name=l56 lab=VSS}
 T {wire to the diode} 1240 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CF W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 470 0 0 {name=l57 lab=XF}
-C {lab_pin.sym} 1600 530 0 0 {name=l58 lab=VSS}
-T {1 pF with RF: 0.45 us, so the pair sees the mean of X, not its 0.3 V swing at 30 MHz} 1640 540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 530 0 0 {name=l58 lab=MID}
+T {1 pF with RF: 0.45 us, so the pair sees the mean of X, not its 0.3 V swing at 30 MHz. To MIDG, so XF moves with it at once} 1640 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RF1 W=0.35 L=27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 670 0 0 {name=l100 lab=X}
 C {lab_pin.sym} 0 730 0 0 {name=l101 lab=F1}

@@ -7,7 +7,8 @@ StrongARM comparator samples the small-capacitor node X against the mid-rail MID
 edge of the 2 MHz clock, and a latch holds the raw bit on RAW. From the release of PD_N the core
 reaches chaos in both scrolls within 2 us. A slow servo moves the Chua diode's reference (REF)
 until the mean of X sits on the mid-rail, so the ones fraction does not follow the random offsets
-of the diode and of the inductor's transconductor. A window comparator (refwatch) raises the
+of the diode and of the inductor's transconductor. Its capacitors return to the filtered mid-rail
+MIDG, so REF moves with MID when MID ends its settling after an early release or follows the supply. A window comparator (refwatch) raises the
 health test's REF alarm when the servo has run REF to the end of its range.
 
 Every analog block is built from transistors of the kit, and the macro runs in ngspice at the
@@ -121,7 +122,8 @@ Records made outside CI, each with its generator:
 | `make bits_mismatch` | bits and wakeup benches at tt, ss and ff over ten fixed mismatch seeds, doc/bits_mismatch.rst and doc/wakeup_mismatch_tt.rst, _ss.rst and _ff.rst |
 | `make comparator_mismatch` | strongarm bench at tt over thirty fixed mismatch seeds, doc/comparator_mismatch.rst |
 | `make refwatch_mismatch` | refwatch bench at tt over thirty fixed mismatch seeds, doc/refwatch_mismatch.rst |
-| `make crossings` | block benches and the bits bench at the crossings of the ranges, doc/crossings.rst |
+| `make crossings` | block benches and the bits, shorthold and supply benches at the crossings of the ranges, doc/crossings.rst |
+| `make phases` | shorthold bench at tt, ss and ff with PD_N released at six phases over the CLK period, doc/phases.rst |
 | `make window` | chaotic window of the normalized core from the release, with the measured diode, gyrator and load on X, its band and margin in beta at the design point, and whether the large orbit coexists there, doc/window.png |
 | `make layout` | nrcore's GDS in build/layout, drawn by Magic |
 
@@ -152,8 +154,7 @@ corner and stands in `signoff/pending` as hescro:spec:orbit_return: a core start
 periodic orbit never comes back to the double scroll (doc/design_notes.rst, "Large orbit beside
 the double scroll"). The other rows of `signoff/pending` have keys with no colon. They are the
 project's own open items, which no check of the two configurations judges (the extracted core
-inside the macro, the servo's capture range, one crossing of the ranges, four block budgets, the
-diode's outer slope, the MIM's share of X, the beta margin at ff, chaos over mismatch and wake-up
+inside the macro, the servo's capture range, four block budgets, the diode's outer slope, the MIM's share of X, the beta margin at ff, chaos over mismatch and wake-up
 over mismatch at ss), and the datasheet lists them as known limitations.
 
 ## Layout of the repository
