@@ -675,10 +675,12 @@ Known limitations
   the lag test fails the orbit: in a 540 us scratch run of the bits bench at tt with -30 mV planted
   (schematic, the health test in d_cosim), 982 of the first 1024 raw bits equalled the sample 15
   before, against the cutoff of 788, so such a die never asserts VALID.
-- Over ten mismatch seeds (make bits_mismatch, schematic) the core is chaotic on 9 at tt, 4 at ss
-  and 6 at ff, the others ending in the large orbit or, for one seed at ss, changing scroll only
-  52 times, with every ones fraction within 0.41 to 0.67. At ss three of the seeds never wake up
-  within the wakeup bench, and the other seven wake up in 0.92 to 1.81 us.
+- Over ten mismatch seeds (make bits_mismatch, schematic) the core is chaotic on every seed at tt
+  and ff and on 6 at ss, where three seeds end in the large orbit and one changes scroll only 16
+  times, with every ones fraction within 0.31 to 0.59. Two of the six chaotic seeds at ss dwell in
+  one scroll for long stretches (dwell_cv 1.4 and 1.8). At ss three of the seeds never wake up
+  within the wakeup bench and one wakes up in 2.19 us, and the other six wake up in 0.97 to
+  1.05 us.
 - The diode's outer slope times R is +0.34 to +0.38 beyond +0.41 to +0.45 V from MID, and +0.12
   to +0.27 beyond -0.49 to -0.59 V (diode_iv, schematic). The MIM is 0.23 to 0.32 of the
   capacitance at X once the diode's lag is counted (xcap, schematic).

@@ -90,8 +90,8 @@ errors in the KLayout and Magic decks, LVS match, area 6390 um2.
 | Ga R at typical, nrcore alone | nrcore_iv | -1.73 to -1.57 | -1.605 | | | met, extracted |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
 
-Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.41 to
-0.67 (doc/bits_mismatch.rst). In the model bench a million samples of the model take about 9 to 15 s.
+Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.31 to
+0.59 (doc/bits_mismatch.rst). In the model bench a million samples of the model take about 9 to 15 s.
 The logic and flow rows run once, not at each corner. Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
 ![X against V2 at tt](doc/x_v2_tt.png)
@@ -127,10 +127,10 @@ Records made outside CI, each with its generator:
 | `make window` | chaotic window of the normalized core from the release, with the measured diode, gyrator and load on X, its band and margin in beta at the design point, and whether the large orbit coexists there, doc/window.png |
 | `make layout` | nrcore's GDS in build/layout, drawn by Magic |
 
-The bits_mismatch, crossings and window records were made again on the present design. Over the
-ten seeds the core is chaotic on 9 at tt, 4 at ss and 6 at ff, the others ending in the large
-periodic orbit or, for one seed at ss, changing scroll only 52 times, while every ones fraction
-stays within 0.41 to 0.67; these misses are listed in the record and in `signoff/pending`.
+The bits_mismatch, crossings, phases and window records were made on the present design. Over the
+ten seeds the core is chaotic on every seed at tt and ff and on 6 at ss, where seeds 2, 3 and 9
+end in the large periodic orbit and seed 8 changes scroll only 16 times, while every ones fraction
+stays within 0.31 to 0.59; these misses are listed in the record and in `signoff/pending`.
 
 ## Tools
 
