@@ -65,7 +65,10 @@ V2 and Y stay on MID until HVY falls on the first falling CK edge after a rising
 go 6 to 9 ns later, 0.30 to 0.80 us after the release depending on the phase of CLK (make phases).
 Until then the Chua diode is switched off and a bias current into R holds X 22 to 56 mV above MID.
 At the shortest hold the let-go can come before MID has settled, which the servo allows for (see
-below). After the let-go the core grows out of the unstable origin into both scrolls.
+below). After the let-go the core grows out of the unstable origin into both scrolls. X has passed
+MID +- 0.15 V on both sides 0.39 to 1.04 us after the release over the six phases at tt, ss and ff
+(make phases), and 0.87 to 1.04 us after the release at the longest hold in the wakeup bench of
+the clean-clone run, within the 2 us of the specification.
 
 After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th falling
 CLK edge after the power-on latch lets go. CLK must therefore run for 8 us after the supplies are
@@ -198,9 +201,9 @@ transistor macro and draws a million raw bits.
      - ss
      - ff
    * - alpha
-     - 12.89
-     - 13.57
-     - 12.33
+     - 12.95
+     - 13.63
+     - 12.39
    * - beta
      - 17.26
      - 14.43
@@ -210,17 +213,17 @@ transistor macro and draws a million raw bits.
      - 0.036
      - 0.042
    * - g_p R at the spiral's frequency
-     - -0.262
+     - -0.261
      - -0.048
-     - -0.449
+     - -0.452
    * - Ga R
      - -1.606
      - -1.429
      - -1.688
    * - C1 with the devices at X (pF)
-     - 0.250
-     - 0.266
-     - 0.232
+     - 0.249
+     - 0.265
+     - 0.230
    * - inductance L (uH)
      - 4.72
      - 7.64
@@ -236,54 +239,54 @@ transistor macro and draws a million raw bits.
      - ff
    * - centroid of X, model against transistors (%)
      - at most 15 at tt
-     - 2.4
-     - 7.1
-     - 10.3
+     - 4.7
+     - 1.1
+     - 11.9
    * - centroid of X, model and transistors (MHz)
      -
-     - 8.92, 9.14
-     - 4.58, 4.27
-     - 15.61, 17.40
+     - 8.88, 9.32
+     - 4.64, 4.59
+     - 15.45, 17.53
    * - largest Lyapunov exponent, Rosenstein, a lower bound (1/us)
      - at least 0.01, stretch
-     - 19.0
+     - 18.8
      - 10.2
-     - 35.0
+     - 34.2
    * - 0-1 test K, a million samples
      - at least 0.9, stretch
-     - 0.996
-     - 0.997
+     - 0.999
+     - 0.998
      - 0.998
    * - min-entropy per raw bit, most common value with its 99% bound
      - at least 0.9, stretch
-     - 0.970
-     - 0.954
-     - 0.980
+     - 0.969
+     - 0.955
+     - 0.976
    * - lag test's largest count in a window, a million model bits (own row lag_quiet)
      - at most 740
-     - 571
-     - 688
-     - 565
+     - 569
+     - 655
+     - 570
    * - ones fraction, a million model bits
      -
-     - 0.491
-     - 0.485
-     - 0.494
+     - 0.490
+     - 0.486
+     - 0.493
    * - time for a million samples (s)
      -
-     - 11
-     - 9
-     - 15
+     - 18
+     - 20
+     - 22
 
 These figures come from the model bench on the schematic in the whole ``signoff run
 signoff/hescro.toml`` of a clean-clone .ci/run. The transistors' centroid comes from a 64-sample
-run and moves by a few percent between runs: an earlier clean-clone run gave 0.57% (tt), 6.0% (ss)
-and 13.7% (ff) against the model. The min-entropy is taken as NIST SP 800-90B, Section 6.3.1, gives it.
+run and moves by a few percent between runs: an earlier clean-clone run gave 2.4% (tt), 7.1% (ss)
+and 10.3% (ff) against the model. The min-entropy is taken as NIST SP 800-90B, Section 6.3.1, gives it.
 The Lyapunov exponent is fitted to the first ten steps of Rosenstein's divergence curve, sampled
 ten times a mean period, and you should read it as a lower bound. Run in the same way on the Lorenz
 and Roessler flows, it reads 11% and 15% below their known exponents (tests/test_estimators.py).
 At tt the model's ones fraction moves from 0.500 to 0.481 as the comparator's offset goes from -15
-to +15 mV, and from 0.494 to 0.481 as ota_a's offset moves by -5 and +5 mV.
+to +15 mV, and from 0.499 to 0.483 as ota_a's offset moves by -5 and +5 mV.
 
 .. image:: model_tt.png
 
@@ -341,9 +344,10 @@ Results
 
 The rows of the specification, with their figures at each corner, are in the results table of the
 README. The block benches give the figures below on the schematic, from ``signoff sim`` of each
-bench at each corner (the strongarm and pdctl figures from the final versions of those benches),
-except the midbuf figures, which come from the same whole
-``signoff run signoff/hescro.toml`` as the README's table. The budget column is the plan's aim for the block, which is not a limit of the
+bench at each corner (the strongarm and pdctl figures from the final versions of those benches).
+The midbuf, refwatch and orbit figures come from the same whole ``signoff run
+signoff/hescro.toml`` as the README's table, and the rows marked make phases from the phases
+record. The budget column is the plan's aim for the block, which is not a limit of the
 specification. Figures outside their budget stand in the pending list.
 
 .. list-table::
@@ -442,15 +446,33 @@ specification. Figures outside their budget stand in the pending list.
    * - MID within 2% after release (ns)
      - midbuf
      -
-     - 230
-     - 371
-     - 261
+     - 304
+     - 286
+     - 227
+   * - MID within 2% after release, whole macro, six CLK phases (ns)
+     - shorthold (make phases)
+     -
+     - 269
+     - 303 to 304
+     - 294 to 340
+   * - release to the let-go of X, six CLK phases (ns)
+     - shorthold (make phases)
+     -
+     - 302 to 782
+     - 319 to 799
+     - 295 to 775
+   * - REF - MIDG 300 ns after the let-go, six CLK phases (mV)
+     - shorthold (make phases)
+     -
+     - +1.2 to +2.9
+     - -2.5 to -1.7
+     - -0.6 to +4.5
    * - buffer phase margin, run and hold (deg)
      - midbuf
      - at least 55
-     - 82, 72
-     - 82, 83
-     - 83, 70
+     - 83, 73
+     - 82, 84
+     - 84, 71
    * - buffer supply current (uA)
      - midbuf
      - 70
@@ -546,13 +568,13 @@ specification. Figures outside their budget stand in the pending list.
      - at most 1
      - 0.241
      - 0.156
-     - 0.371
+     - 0.372
    * - REF window supply current, power-down (nA)
      - refwatch
      - at most 10
-     - 0.087
+     - 0.089
      - 0.078
-     - 0.470
+     - 0.469
    * - diode outer slope times R at +0.6 V off MID
      - diode_iv
      - 
@@ -580,31 +602,31 @@ specification. Figures outside their budget stand in the pending list.
    * - diode lag behind X (ns)
      - xcap
      - 
-     - 1.00
-     - 1.07
-     - 0.91
+     - 0.98
+     - 1.05
+     - 0.88
    * - capacitance at X, C1 and devices (fF)
      - xcap
      - 
      - 254
-     - 270
-     - 236
+     - 272
+     - 239
    * - C1 alone (fF)
      - xcap
      - 
-     - 151
-     - 172
-     - 132
+     - 150
+     - 171
+     - 131
    * - Ga times the lag (fF)
      - xcap
      - 
-     - 317
-     - 275
-     - 335
+     - 306
+     - 265
+     - 318
    * - MIM's share of C1, devices and lag
      - xcap
      - 
-     - 0.26
+     - 0.27
      - 0.32
      - 0.23
    * - servo slew of REF, X 200 mV above MIDG (mV/us)
@@ -628,14 +650,14 @@ specification. Figures outside their budget stand in the pending list.
    * - servo settling to 90% of its slew (us)
      - servo
      - 
+     - 0.69
      - 0.71
-     - 0.74
      - 0.69
    * - servo input offset, where the loop holds the mean of X (mV)
      - servo
      - 
-     - 0.05
-     - 6.9
+     - 0.08
+     - 7.0
      - -6.0
    * - return from the large orbit within 20 us (own row orbit_return)
      - orbit
@@ -647,7 +669,7 @@ specification. Figures outside their budget stand in the pending list.
      - orbit
      - 
      - 0.73
-     - 0.71
+     - 0.70
      - 0.74
 
 
@@ -692,5 +714,5 @@ Known limitations
   without wake-up at tt and ff), the bias's c at ss (4.4% below
   typical against 4%), and ota_a's input range (+-36 to +-70 mV against +-150 mV). The macro
   meets its rows with them, and the model is fitted with the measured losses.
-- After each release the REF window's output is high for about 1 us (tt) while its first stage
-  recovers from MIDG's rise. The health test needs 16 samples in a row, so it ignores this.
+- After each release the REF window's output is high for 0.43 to 1.09 us (bits bench in the
+  clean-clone run, schematic) while its first stage recovers from MIDG's rise. The health test needs 16 samples in a row, so it ignores this.

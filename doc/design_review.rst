@@ -254,8 +254,8 @@ specification, the plan and the change, and whose cases follow the repairs. Figu
        16 samples in a row. In the planted +30 and +60 mV runs of S1, HEALTH_FAIL rose 21 and
        19 us after the release. The planted -30 and -60 mV runs did not move REF out of the
        window, so the periodic orbit for that sign stays open under S1. Over the 64 samples of a
-       chaotic core the output stays low, and after the release it is high for 0.84 us (tt),
-       1.57 us (ss) and 0.49 us (ff) in the clean-clone sign-off run (schematic) while the
+       chaotic core the output stays low, and after the release it is high for 0.76 us (tt),
+       1.09 us (ss) and 0.43 us (ff) in the clean-clone sign-off run (schematic) while the
        window's first stage recovers from MIDG's rise.
      - refwatch, bits (ref_alarm_quiet, ref_alarm_startup, health_quiet), logic
    * - S4
@@ -336,13 +336,13 @@ notes, unless a line says otherwise.
        orbit_return_us, orbit_returned, the tail's scroll changes, dwell_cv and swing, in 35 s a
        corner. Its own row orbit_return (at most 10 us) is missed at every corner (20 us, never
        returned) and stands in the pending list. The own row scroll_changes holds at least 64 at
-       every corner: 279 (tt), 108 (ss) and 671 (ff).
+       every corner: 280 (tt), 125 (ss) and 660 (ff).
      - orbit, bits (scroll_changes)
    * - 4
      - The MIM is 0.15 pF of an effective 0.6 pF at X, and the rest does not track R or the bias.
      - medium
-     - Open. The xcap bench prints mim_fraction: 0.26 (tt), 0.32 (ss) and 0.23 (ff), with a diode
-       lag of 1.00, 1.07 and 0.91 ns. A faster diode reached 0.36 to 0.40 with 0.52 to 0.65 ns,
+     - Open. The xcap bench prints mim_fraction: 0.27 (tt), 0.32 (ss) and 0.23 (ff), with a diode
+       lag of 0.98, 1.05 and 0.88 ns. A faster diode reached 0.36 to 0.40 with 0.52 to 0.65 ns,
        but its release ended in the large orbit at ss and ff, and larger C1 with the passive
        gyrator left the orbit in place.
      - xcap, pending (mim_share)

@@ -8,8 +8,9 @@ edge of the 2 MHz clock, and a latch holds the raw bit on RAW. From the release 
 reaches chaos in both scrolls within 2 us. A slow servo moves the Chua diode's reference (REF)
 until the mean of X sits on the mid-rail, so the ones fraction does not follow the random offsets
 of the diode and of the inductor's transconductor. Its capacitors return to the filtered mid-rail
-MIDG, so REF moves with MID when MID ends its settling after an early release or follows the supply. A window comparator (refwatch) raises the
-health test's REF alarm when the servo has run REF to the end of its range.
+MIDG, so REF moves with MID when MID ends its settling after an early release or follows the
+supply. A window comparator (refwatch) raises the health test's REF alarm when the servo has run
+REF to the end of its range.
 
 Every analog block is built from transistors of the kit, and the macro runs in ngspice at the
 typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua diode and R) is
@@ -43,37 +44,44 @@ the second table.
 
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| wake-up (us) | wakeup | at most 2 | 0.93 | 1.11 | 0.87 | met, schematic |
-| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.500 | 0.531 | 0.406 | met, schematic; extracted core not in the macro |
-| scroll changes, 64 samples | bits | at least 64 at tt | 279 | | | met, schematic |
-| dwell spread (dwell_cv) | bits | at least 0.3 | 0.546 | 0.491 | 0.505 | met, schematic |
+| wake-up (us) | wakeup | at most 2 | 0.93 | 1.04 | 0.87 | met, schematic |
+| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.531 | 0.469 | 0.531 | met, schematic; extracted core not in the macro |
+| scroll changes, 64 samples | bits | at least 64 at tt | 280 | | | met, schematic |
+| dwell spread (dwell_cv) | bits | at least 0.3 | 0.462 | 0.374 | 0.503 | met, schematic |
 | Ga R | diode_iv | -1.96 to -1.30 | -1.606 | -1.429 | -1.688 | met, schematic |
 | Ga R at typical | diode_iv | -1.73 to -1.57 | -1.606 | | | met, schematic |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | diode_iv | at most 30 | 17.2 | | | met, schematic |
 | active supply current (mA) | bits | at most 1.0 at tt | 0.338 | | | met, schematic |
 | power-down supply current (uA) | pd | at most 1 at ff | | | 0.805 | met, schematic |
-| mid-rail buffer phase margin (deg) | midbuf | at least 55 | 72.4 | 81.6 | 70.2 | met, schematic |
+| mid-rail buffer phase margin (deg) | midbuf | at least 55 | 73.3 | 82.3 | 70.6 | met, schematic |
 | bias start-up (ns) | bias_start | at most 1000 | 80 | 109 | 68 | met, schematic |
-| centroid of X, model against transistors (%) | model | at most 15 at tt | 2.4 | 7.1 | 10.3 | met, model and schematic |
-| Lyapunov exponent (1/us), stretch | model | at least 0.01 | 19.0 | 10.2 | 35.0 | met, model |
-| 0-1 test K, stretch | model | at least 0.9 | 0.996 | 0.997 | 0.998 | met, model |
-| min-entropy per raw bit, stretch | model | at least 0.9 | 0.970 | 0.954 | 0.980 | met, model |
+| centroid of X, model against transistors (%) | model | at most 15 at tt | 4.7 | 1.1 | 11.9 | met, model and schematic |
+| Lyapunov exponent (1/us), stretch | model | at least 0.01 | 18.8 | 10.2 | 34.2 | met, model |
+| 0-1 test K, stretch | model | at least 0.9 | 0.999 | 0.998 | 0.998 | met, model |
+| min-entropy per raw bit, stretch | model | at least 0.9 | 0.969 | 0.955 | 0.976 | met, model |
 | health testbench failures | logic | 0 | 0 | | | met, model bits |
 | samples before VALID | logic | at least 1024 | 1024 | | | met, model bits |
 | unknown outputs after reset | logic_reset | 0 | 0 | | | met |
 | routing violations | flow | 0 | 0 | | | met, stock flow |
 | worst setup slack (ns) | flow | at least 0 | 142.1 | | | met, stock flow |
 | worst hold slack (ns) | flow | at least 0 | 0.103 | | | met, stock flow |
-| time above MID, own row | bits | 0.45 to 0.55 | 0.485 | 0.544 | 0.484 | met, schematic |
-| lag test's largest count of 1008, a million model bits, own row | model | at most 740 | 571 | 688 | 565 | met, model |
-| outer swing (V), own row | bits | at least 0.17 | 0.293 | 0.193 | 0.428 | met, schematic |
-| scroll changes, 64 samples, own row | bits | at least 64 | 279 | 108 | 671 | met, schematic |
+| time above MID, own row | bits | 0.45 to 0.55 | 0.486 | 0.501 | 0.479 | met, schematic |
+| lag test's largest count of 1008, a million model bits, own row | model | at most 740 | 569 | 655 | 570 | met, model |
+| outer swing (V), own row | bits | at least 0.17 | 0.295 | 0.182 | 0.430 | met, schematic |
+| scroll changes, 64 samples, own row | bits | at least 64 | 280 | 125 | 660 | met, schematic |
 | return from the large orbit (us), own row | orbit | at most 10 | 20 | 20 | 20 | missed, schematic: never returns in the 20 us run; pending |
 | VALID during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
 | HEALTH_FAIL during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
 | REF alarm from the 16th sample on (V), own row | bits | within +-0.2 | 0.000 | 0.000 | 0.000 | met, schematic |
-| REF alarm high after the release (us), own row | bits | at most 4 | 0.84 | 1.57 | 0.49 | met, schematic |
-| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.433 | 0.363 | 0.400 | met, schematic |
+| REF alarm high after the release (us), own row | bits | at most 4 | 0.76 | 1.09 | 0.43 | met, schematic |
+| wake-up, PD_N released 10 ns before a rising CLK edge (us), own row | shorthold | at most 2 | 0.67 | 0.53 | 0.39 | met, schematic |
+| scroll changes after that release, own row | shorthold | at least 64 | 284 | 120 | 667 | met, schematic |
+| dwell spread after that release, own row | shorthold | at least 0.3 | 0.511 | 0.393 | 0.533 | met, schematic |
+| outer swing after that release (V), own row | shorthold | 0.17 to 0.6 | 0.295 | 0.182 | 0.430 | met, schematic |
+| scroll changes after a 0.1 V supply step and back, own row | supply | at least 64 | 291 | 118 | 662 | met, schematic |
+| dwell spread after that step, own row | supply | at least 0.3 | 0.424 | 0.417 | 0.514 | met, schematic |
+| outer swing after that step (V), own row | supply | 0.17 to 0.6 | 0.295 | 0.183 | 0.431 | met, schematic |
+| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.516 | 0.331 | 0.548 | met, schematic |
 | REF window, positive threshold (mV), own row | refwatch | 30 to 55 | 40.1 | 33.9 | 50.7 | met, schematic |
 | REF window, negative threshold (mV), own row | refwatch | -55 to -30 | -40.2 | -33.9 | -50.8 | met, schematic |
 | REF window, extra edges of OUT, own row | refwatch | 0 | 0 | 0 | 0 | met, schematic |
@@ -91,7 +99,8 @@ errors in the KLayout and Magic decks, LVS match, area 6390 um2.
 | diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
 
 Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.31 to
-0.59 (doc/bits_mismatch.rst). In the model bench a million samples of the model take about 9 to 15 s.
+0.59 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 18 to 22 s
+in that run, beside the other benches on the same cores.
 The logic and flow rows run once, not at each corner. Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
 ![X against V2 at tt](doc/x_v2_tt.png)
@@ -111,8 +120,9 @@ signoff/), as `.ci/run` does:
 make test
 ```
 
-A whole sign-off run of both configurations takes 23 to 29 minutes on 8 cores, and .ci/run on a clean clone, which builds everything first, 19 to 31 minutes (19.0 and 25.7 in the last two runs, with CI=true and an empty HOME). While you work on one bench, run it alone
-at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
+A whole sign-off run of both configurations takes 23 to 29 minutes on 8 cores, and .ci/run on a
+clean clone, which builds everything first, 19 to 31 minutes (25.7 and 24.9 in the last two runs,
+with CI=true and an empty HOME). While you work on one bench, run it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
 
 Records made outside CI, each with its generator:
