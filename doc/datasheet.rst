@@ -345,7 +345,7 @@ Results
 The rows of the specification, with their figures at each corner, are in the results table of the
 README. The block benches give the figures below on the schematic, from ``signoff sim`` of each
 bench at each corner (the strongarm and pdctl figures from the final versions of those benches).
-The midbuf, refwatch and orbit figures come from the same whole ``signoff run
+The midbuf, refwatch, supply and orbit figures come from the same whole ``signoff run
 signoff/hescro.toml`` as the README's table, and the rows marked make phases from the phases
 record. The budget column is the plan's aim for the block, which is not a limit of the
 specification. Figures outside their budget stand in the pending list.
@@ -467,6 +467,12 @@ specification. Figures outside their budget stand in the pending list.
      - +1.2 to +2.9
      - -2.5 to -1.7
      - -0.6 to +4.5
+   * - REF - MIDG through a 0.1 V step of both supplies, largest (mV)
+     - supply
+     -
+     - 7.0
+     - 5.1
+     - 11.1
    * - buffer phase margin, run and hold (deg)
      - midbuf
      - at least 55

@@ -448,7 +448,9 @@ shorthold and supply benches are chaotic at the five crossings of make crossings
 one at tt with high resistance and capacitance now keeps REF within 2 mV of MID 2 us after the
 release. At tt, a step of 0.36 V (1.98 to 1.62 V and back) with 100 ns, 300 ns or 1 us edges,
 and a step of 0.1 V with 10 ns edges, also leave the core chaotic (scratch runs of the supply bench
-with its levels and edges set by ``--at``). With CS off MID's path during the hold, MID is within
+with its levels and edges set by ``--at``). So do 1.8 to 1.62 V and back with 10 us edges (284
+scroll changes, dwell_cv 0.62, REF within 7.1 mV of MIDG) and, at 1.98 V, 1.98 to 1.8 V and back
+with 1 us edges (306, 0.45, 7.3 mV), in edited copies of the supply deck at tt. With CS off MID's path during the hold, MID is within
 2% of its final value 0.27 us (tt), 0.30 us (ss) and 0.29 to 0.34 us (ff) after the release in the
 macro.
 
