@@ -404,8 +404,8 @@ core ran.
      - Fix
      - Covered by
    * - 1
-     - Released 10 ns before a rising CLK edge, or through a 0.1 V supply step, REF lagged MIDG
-       and the core fell into the large orbit.
+     - Released 10 ns before a CLK rise, or after a 0.1 V supply step, REF lagged MIDG: large
+       orbit.
      - high
      - CS and CF return to MIDG (design notes, "REF held against VSS after the let-go").
      - shorthold, supply, phases
