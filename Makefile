@@ -99,7 +99,7 @@ build/netlist/nrcore.spice: spice/nrcore.spice build/netlist/bias.spice build/ne
 # Records outside CI: bits, comparator offset and REF window threshold over mismatch seeds, crossings
 # of the ranges with the short hold and the supply step, the chaotic window
 SIM = PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim
-CROSSINGS := ss_cold,ss_hot,ff_hot_low,tt_rc_high,tt_rc_low
+CROSSINGS := ss_cold,ss_hot,ff_hot_low,tt_rc_high,tt_rc_low,ss_hot_high,ff_cold_low
 
 bits_mismatch: netlists layout venv $(LOGIC)
 	status=0; $(SIM) sweeps/bits_mismatch.toml bits wakeup --corner tt,ss,ff --samples 10 -j $(JOBS) \

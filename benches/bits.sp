@@ -22,7 +22,7 @@ chf health_fail 0 5f
 
 .control
 set num_threads=1
-save v(vdda) v(xdut.x) v(xdut.v2) v(xdut.mid) v(xdut.xcore.ref) v(xdut.refout) v(raw) v(clk) v(pd_n) v(valid) v(health_fail) i(vdda)
+save v(vdda) v(xdut.x) v(xdut.v2) v(xdut.mid) v(xdut.xcore.ref) v(xdut.xcore.midg) v(xdut.refout) v(raw) v(clk) v(pd_n) v(valid) v(health_fail) i(vdda)
 tran 1n 44.6u
 meas tran idd_avg avg i(vdda) from=12.25u to=44.25u
 let idd_active_ma = -idd_avg * 1e3
@@ -57,8 +57,11 @@ let ref_start_mv = ref_start * 1e3
 let ref_end_mv = ref_end * 1e3
 echo "ref_start_mv = $&ref_start_mv"
 echo "ref_end_mv = $&ref_end_mv"
-linearize v(xdut.x) v(xdut.v2) v(xdut.mid) v(raw) v(clk) v(pd_n)
+linearize v(xdut.x) v(xdut.v2) v(xdut.mid) v(xdut.xcore.ref) v(xdut.xcore.midg) v(raw) v(clk) v(pd_n)
 wrdata bits.txt v(xdut.x) v(xdut.mid) v(raw) v(clk) v(pd_n)
+
+* tank nodes and the diode's reference for the trace plot
+wrdata trace.txt v(xdut.x) v(xdut.v2) v(xdut.xcore.ref) v(xdut.xcore.midg) v(xdut.mid)
 
 * phase portrait for the datasheet
 wrdata phase.txt v(xdut.x) v(xdut.v2) v(xdut.mid)
