@@ -247,8 +247,7 @@ def block_runs(environment, vdd):
     load_deck = X_LOAD_DECK.replace("{c1_w}", f"{c1_w:g}").replace("{c1_l}", f"{c1_l:g}")
     folders["x_load"] = simulate("x_load", "HESCRO model: load on X", load_deck.replace("{vdd_value}", f"{vdd:g}"),
                                  environment)
-    sweeps = ("dc vins -0.3 0.3 3m\nwrdata otasym.txt i(vouts)\n"
-              "dc vin -0.3 0.3 3m\nwrdata ota.txt i(vout)\n")
+    sweeps = "dc vin -0.3 0.3 3m\nwrdata ota.txt i(vout)\n"
     folders["ota"] = simulate("ota", "HESCRO model: OTA transfer curves", from_bench("benches/ota.sp", control=sweeps),
                               environment)
     tank_extra = ('let c2_pf = c2 * 1e12\necho "c2_pf = $&c2_pf"\nlet admit_re = real(admit)\n'

@@ -129,10 +129,10 @@ def gyrator(folder, root, r_ohm):
 
 
 def gyrator_cells(root):
-    """Cells of ota_a (otasym) and of ota_b (ota) in spice/gyrator.spice."""
+    """Cells of ota_a (V2 - MIDG into Y) and of ota_b (MIDG - Y into V2) in spice/gyrator.spice."""
     text = (Path(root) / "spice" / "gyrator.spice").read_text()
-    names = re.findall(r"(?im)^\s*x\w+\s.*\s(\w+)\s*$", text)
-    cells = names.count("otasym"), names.count("ota")
+    nets = re.findall(r"(?im)^\s*x\w+\s+(?:\S+\s+){5}(\S+)\s+(\S+)\s+(\S+)\s+ota\s*$", text)
+    cells = nets.count(("V2", "MIDG", "Y")), nets.count(("MIDG", "Y", "V2"))
     if min(cells) < 1:
         raise ValueError("spice/gyrator.spice has no ota_a or no ota_b")
     return cells
@@ -162,7 +162,7 @@ def transfer(path, cells, scale):
 def otas(folder, root, knee, r_ohm):
     """ota_a's and ota_b's curves in the model's units: y for ota_a, z for ota_b."""
     cells_a, cells_b = gyrator_cells(root)
-    ota_a = transfer(Path(folder) / "otasym.txt", cells_a, knee)
+    ota_a = transfer(Path(folder) / "ota.txt", cells_a, knee)
     gm_b = transfer(Path(folder) / "ota.txt", cells_b, 1.0)[2]
     ota_b = transfer(Path(folder) / "ota.txt", cells_b, knee / (r_ohm * gm_b))
     return {"ota_a": ota_a[:2], "ota_b": ota_b[:2], "gm_a": ota_a[2], "gm_b": gm_b, "cells": (cells_a, cells_b)}

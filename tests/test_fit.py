@@ -220,16 +220,24 @@ def test_transfer_of_a_missing_sweep_fails(tmp_path):
 def test_gyrator_cells_counts_ota_a_and_ota_b(tmp_path):
     spice = tmp_path / "spice"
     spice.mkdir()
-    lines = ["xa VDDA VSS PD PDB VBN V2 MIDG Y otasym"]
+    lines = ["xa VDDA VSS PD PDB VBN V2 MIDG Y ota", "xcl YC VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 mf=1"]
     lines += [f"xb{index} VDDA VSS PD PDB VBN MIDG Y V2 ota" for index in range(5)]
     (spice / "gyrator.spice").write_text("\n".join(lines) + "\n")
     assert fit.gyrator_cells(tmp_path) == (1, 5)
 
 
+def test_gyrator_cells_without_ota_a_fails(tmp_path):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "gyrator.spice").write_text("xb1 VDDA VSS PD PDB VBN MIDG Y V2 ota\n")
+    with pytest.raises(ValueError):
+        fit.gyrator_cells(tmp_path)
+
+
 def test_gyrator_cells_without_ota_b_fails(tmp_path):
     spice = tmp_path / "spice"
     spice.mkdir()
-    (spice / "gyrator.spice").write_text("xa VDDA VSS PD PDB VBN V2 MIDG Y otasym\n")
+    (spice / "gyrator.spice").write_text("xa VDDA VSS PD PDB VBN V2 MIDG Y ota\n")
     with pytest.raises(ValueError):
         fit.gyrator_cells(tmp_path)
 
