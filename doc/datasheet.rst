@@ -60,14 +60,14 @@ and Y are switched to MID. X follows V2 through R. No current flows through R or
 divider.
 
 When PD_N rises, the bias and the mid-rail buffer start at once. With the whole macro on it, MID is
-within 2% of its final value 0.27 us (tt), 0.30 us (ss) and 0.29 to 0.34 us (ff) after the release.
+within 2% of its final value 0.27 us (tt), 0.30 us (ss) and 0.21 to 0.33 us (ff) after the release.
 V2 and Y stay on MID until HVY falls on the first falling CK edge after a rising one, and X is let
 go 6 to 9 ns later, 0.30 to 0.80 us after the release depending on the phase of CLK (make phases).
 Until then the Chua diode is switched off and a bias current into R holds X 22 to 56 mV above MID.
 At the shortest hold the let-go can come before MID has settled, which the servo allows for (see
 below). After the let-go the core grows out of the unstable origin into both scrolls. X has passed
-MID +- 0.15 V on both sides 0.39 to 1.04 us after the release over the six phases at tt, ss and ff
-(make phases), and 0.87 to 1.04 us after the release at the longest hold in the wakeup bench of
+MID +- 0.15 V on both sides 0.41 to 0.97 us after the release over the six phases at tt, ss and ff
+(make phases), and 0.89 to 0.97 us after the release at the longest hold in the wakeup bench of
 the clean-clone run, within the 2 us of the specification.
 
 After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th falling
@@ -89,7 +89,7 @@ let-go the servo low-passes X (450 kOhm and 1 pF) and integrates its difference 
 10 nA transconductor into 1.6 pF, at most 6 mV/us. Both capacitors return to MIDG, not VSS, so REF
 and the filtered X move with MIDG at once when MID ends its settling after an early let-go or
 follows the supply, and only the offset of X's mean moves REF. Released at six phases over the CLK
-period, the core is chaotic at tt, ss and ff, with REF within 4.5 mV of MIDG 300 ns after the
+period, the core is chaotic at tt, ss and ff, with REF within 3.2 mV of MIDG 300 ns after the
 let-go (make phases). It stays chaotic while both supplies move 0.1 V into the range and back with
 1 us edges (supply bench). Over the 64 samples of the bits bench REF moves
 by a few millivolts at a typical die and by up to about 10 mV across mismatch samples (bits_mismatch
@@ -205,17 +205,17 @@ transistor macro and draws a million raw bits.
      - 13.63
      - 12.39
    * - beta
-     - 17.26
-     - 14.43
-     - 17.79
+     - 17.39
+     - 14.75
+     - 17.67
    * - gamma
-     - 0.037
-     - 0.036
-     - 0.042
+     - 0.051
+     - 0.048
+     - 0.057
    * - g_p R at the spiral's frequency
-     - -0.261
-     - -0.048
-     - -0.452
+     - -0.331
+     - -0.205
+     - -0.411
    * - Ga R
      - -1.606
      - -1.429
@@ -225,9 +225,9 @@ transistor macro and draws a million raw bits.
      - 0.265
      - 0.230
    * - inductance L (uH)
-     - 4.72
-     - 7.64
-     - 3.34
+     - 4.68
+     - 7.47
+     - 3.36
 
 .. list-table::
    :header-rows: 1
@@ -239,54 +239,53 @@ transistor macro and draws a million raw bits.
      - ff
    * - centroid of X, model against transistors (%)
      - at most 15 at tt
-     - 4.7
-     - 1.1
-     - 11.9
+     - 0.4
+     - 6.8
+     - 3.7
    * - centroid of X, model and transistors (MHz)
      -
-     - 8.88, 9.32
-     - 4.64, 4.59
-     - 15.45, 17.53
+     - 10.46, 10.42
+     - 7.35, 6.88
+     - 14.26, 13.75
    * - largest Lyapunov exponent, Rosenstein, a lower bound (1/us)
      - at least 0.01, stretch
-     - 18.8
-     - 10.2
-     - 34.2
+     - 21.2
+     - 16.7
+     - 28.5
    * - 0-1 test K, a million samples
      - at least 0.9, stretch
      - 0.999
-     - 0.998
+     - 0.999
      - 0.998
    * - min-entropy per raw bit, most common value with its 99% bound
      - at least 0.9, stretch
-     - 0.969
-     - 0.955
-     - 0.976
+     - 0.974
+     - 0.938
+     - 0.995
    * - lag test's largest count in a window, a million model bits (own row lag_quiet)
      - at most 740
+     - 575
      - 569
-     - 655
-     - 570
+     - 564
    * - ones fraction, a million model bits
      -
-     - 0.490
-     - 0.486
-     - 0.493
+     - 0.492
+     - 0.479
+     - 0.500
    * - time for a million samples (s)
      -
-     - 18
-     - 20
-     - 22
+     - 34
+     - 58
+     - 44
 
 These figures come from the model bench on the schematic in the whole ``signoff run
 signoff/hescro.toml`` of a clean-clone .ci/run. The transistors' centroid comes from a 64-sample
-run and moves by a few percent between runs: an earlier clean-clone run gave 2.4% (tt), 7.1% (ss)
-and 10.3% (ff) against the model. The min-entropy is taken as NIST SP 800-90B, Section 6.3.1, gives it.
+run and moves by a few percent between runs. The min-entropy is taken as NIST SP 800-90B, Section 6.3.1, gives it.
 The Lyapunov exponent is fitted to the first ten steps of Rosenstein's divergence curve, sampled
 ten times a mean period, and you should read it as a lower bound. Run in the same way on the Lorenz
 and Roessler flows, it reads 11% and 15% below their known exponents (tests/test_estimators.py).
-At tt the model's ones fraction moves from 0.500 to 0.481 as the comparator's offset goes from -15
-to +15 mV, and from 0.499 to 0.483 as ota_a's offset moves by -5 and +5 mV.
+At tt the model's ones fraction moves from 0.503 to 0.482 as the comparator's offset goes from -15
+to +15 mV, and from 0.502 to 0.481 as ota_a's offset moves by -5 and +5 mV.
 
 .. image:: model_tt.png
 
@@ -383,60 +382,54 @@ specification. Figures outside their budget stand in the pending list.
      - +-50
      - +-34
      - +-74
-   * - ota_a (otasym) input range, gm within 10% (mV)
-     - ota
-     - +-150
-     - +-50
-     - +-36
-     - +-70
    * - ota output conductance (uS)
      - ota
      -
      - 3.2
      - 2.6
      - 4.1
-   * - ota_a (otasym) offset (mV)
+   * - ota offset (mV)
      - ota
      -
-     - 1.47
-     - 0.37
-     - 2.19
+     - 0.33
+     - 3.31
+     - -3.28
    * - inductance L (uH)
      - gyrator
      -
      - 4.7
-     - 7.6
-     - 3.3
+     - 7.5
+     - 3.4
    * - beta
      - gyrator
      - near 16 to 17
-     - 17.3
-     - 14.5
-     - 17.8
+     - 17.4
+     - 14.8
+     - 17.7
    * - gamma
      - gyrator
      - at most 0.02
-     - 0.037
-     - 0.035
-     - 0.042
+     - 0.051
+     - 0.048
+     - 0.057
    * - g_p R at 30 MHz
      - gyrator
      - at most 0.01
-     - -0.21
-     - -0.09
-     - -0.23
+     - -0.28
+     - -0.25
+     - -0.18
    * - g_p R at 20 MHz
      - gyrator
      - at most 0.01
-     - +0.06
-     - +0.04
-     - +0.27
+     - 0.00
+     - -0.13
+     - +0.33
    * - g_p R at 45 MHz
      - gyrator
      - at most 0.01
-     - -0.35
-     - -0.16
-     - -0.49
+     - -0.41
+     - -0.30
+     - -0.44
    * - MID against VDDA/2 (mV)
      - midbuf
      - +-60
@@ -452,9 +445,9 @@ specification. Figures outside their budget stand in the pending list.
    * - MID within 2% after release, whole macro, six CLK phases (ns)
      - shorthold (make phases)
      -
-     - 269
-     - 303 to 304
-     - 294 to 340
+     - 271
+     - 301
+     - 206 to 334
    * - release to the let-go of X, six CLK phases (ns)
      - shorthold (make phases)
      -
@@ -464,15 +457,15 @@ specification. Figures outside their budget stand in the pending list.
    * - REF - MIDG 300 ns after the let-go, six CLK phases (mV)
      - shorthold (make phases)
      -
-     - +1.2 to +2.9
-     - -2.5 to -1.7
-     - -0.6 to +4.5
+     - -1.2 to +2.0
+     - 0.0 to +0.9
+     - -1.9 to +3.2
    * - REF - MIDG through a 0.1 V step of both supplies, largest (mV)
      - supply
      -
-     - 7.0
-     - 5.1
-     - 11.1
+     - 7.2
+     - 7.2
+     - 8.0
    * - buffer phase margin, run and hold (deg)
      - midbuf
      - at least 55
@@ -675,8 +668,8 @@ specification. Figures outside their budget stand in the pending list.
      - orbit
      - 
      - 0.73
-     - 0.70
-     - 0.74
+     - 0.71
+     - 0.71
 
 
 Known limitations
@@ -685,8 +678,10 @@ Known limitations
 - With nrcore's extracted netlist in place of its schematic, the core stays in one scroll at ss.
   The macro's figures therefore come from nrcore's schematic, and nrcore's own figures (ga_r,
   centre offset, area) from its extracted netlist.
-- The five crossings of the ranges in the crossings record (make crossings, schematic) are chaotic
-  in the bits, shorthold and supply benches. Other crossings of the ranges were not run there.
+- The seven crossings of the ranges in the crossings record (make crossings, schematic) are
+  chaotic in the bits, shorthold and supply benches. The bits bench is also chaotic at ss with res
+  and cap high at 1.62 V and 125 C, and at ff with res and cap low at 1.98 V and -40 C (scratch
+  ``signoff sim`` runs). Other crossings of the ranges were not run.
 - A step of both supplies across the whole range (1.98 to 1.62 V and back) with 10 ns edges throws
   the core into the large orbit. MID moves by 0.2 V within the edge, while C1, C2 and CL hold the
   tank against VSS. The same step with 100 ns edges, and a 0.1 V step with 10 ns edges, leave the
@@ -715,10 +710,10 @@ Known limitations
 - The comparator's random offset is sigma 5.66 mV over 30 samples, above the 5 mV budget. It moves
   the ones fraction little.
 - Three block budgets of the plan are missed, each after three recorded attempts (design notes):
-  the gyrator's losses (gamma 0.036 to 0.042 against 0.02, and g_p R -0.09 to -0.23 at 30 MHz
+  the gyrator's losses (gamma 0.048 to 0.057 against 0.02, and g_p R -0.18 to -0.28 at 30 MHz
   against +-0.01, an active inductor that the core's drive needs: passive gyrators left the macro
   without wake-up at tt and ff), the bias's c at ss (4.4% below
-  typical against 4%), and ota_a's input range (+-36 to +-70 mV against +-150 mV). The macro
+  typical against 4%), and ota_a's input range (+-34 to +-74 mV against +-150 mV). The macro
   meets its rows with them, and the model is fitted with the measured losses.
 - After each release the REF window's output is high for 0.43 to 1.09 us (bits bench in the
   clean-clone run, schematic) while its first stage recovers from MIDG's rise. The health test needs 16 samples in a row, so it ignores this.

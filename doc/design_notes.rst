@@ -25,9 +25,10 @@ Gyrator mirror lag
 
 With CL alone at Y, the lag of the OTAs' current mirrors left a negative conductance across C2, and
 C2 with the inductor oscillated by itself. A res_high_po resistor Rz in series with CL adds
-Rz gm_a gm_b across C2 and cancels it. Rz is 1.5 kOhm (W = 1, L = 3.5). The gyrator bench measures
-the remaining g_p R at -0.20 (tt), -0.09 (ss) and -0.22 (ff), which is still outside the loss budget
-of 0.01 and stands in the pending list.
+Rz gm_a gm_b across C2 and cancels most of it. Rz is 225 Ohm (W = 2.5, L = 0.5) with a
+five-transistor ota_a (see "Gyrator loss against the res and cap corners"). The gyrator bench
+measures the remaining g_p R at -0.28 (tt), -0.25 (ss) and -0.18 (ff), which is outside the loss
+budget of 0.01 and stands in the pending list.
 
 Y coupling into MID
 -------------------
@@ -49,10 +50,11 @@ ota_a offset over the corners
 
 A five-transistor ota_a had a systematic offset of +3.1 mV at ss and -3.9 mV at ff, and the ones
 fraction at ss was 0.78. A Vsg-matched mirror, a self-cascode mirror and an L = 2 input pair were
-tried. The first two did not move the offset, and the third dropped beta to 10. ota_a is now
-otasym, a replica of the diode's input stage and mirrors, so its offset follows the diode's centre
-and the core asymmetry stays near zero at every corner. The ones fraction is 0.55 (tt), 0.66 (ss)
-and 0.42 (ff) in the bits bench.
+tried. The first two did not move the offset, and the third dropped beta to 10. ota_a then became
+otasym, a replica of the diode's input stage and mirrors, so that its offset followed the diode's
+centre, and the ones fraction was 0.55 (tt), 0.66 (ss) and 0.42 (ff) in the bits bench. Since the
+servo holds the mean of X on MIDG, ota_a is a five-transistor cell again (see "Gyrator loss against
+the res and cap corners").
 
 Beta at the edge of the window
 ------------------------------
@@ -111,8 +113,8 @@ A longer Rz (2 kOhm, L = 4.5) brings g_p R to -0.01 (tt), +0.07 (ss) and -0.02 (
 bench, inside or near the 0.01 budget. With it the core stayed in one scroll at ss and changed
 scroll only 28 times at tt in the bits bench. The negative g_p R left by the 1.5 kOhm Rz adds to the
 diode's drive, and the core's parameters are not in the middle of the chaotic window without it.
-Rz stays at 1.5 kOhm until the core's parameters are swept again with the measured losses, and the
-budget stays on the pending list.
+Rz stayed at 1.5 kOhm, and the budget stays on the pending list. Rz is now 225 Ohm, with a
+five-transistor ota_a (see "Gyrator loss against the res and cap corners").
 
 Gyrator shunt loss over the band
 --------------------------------
@@ -159,7 +161,7 @@ CL (um) Rz L (um) corner beta  L (uH) gamma g_p R 20 MHz 30 MHz 45 MHz
 With CL of 22 um the inductor is passive at every corner over the band, but g_p R at ss and ff
 lies 0.02 to 0.04 above the budget of 0.01, because the slow and fast corners both sit above tt
 and no linear mix of the two resistor types corrects both. gamma is 0.031 to 0.036 against 0.02.
-It falls with 1/CL and comes from ota_a's output conductance, which the replica of the diode fixes.
+It falls with 1/CL and came from ota_a's output conductance, which the replica of the diode set.
 
 This gyrator was tried in the macro and is not kept. Scratch runs of the bits and wakeup benches
 with it, on the landed diode (schematic, ``signoff sim ... bits wakeup --corner tt,ss,ff
@@ -272,13 +274,21 @@ make window fits the normalized core to the diode_iv, gyrator and xcap runs of e
 sweeps beta at the design alpha from the release. For the landed core (schematic block runs) it
 gives:
 
-======  =====  =====  ==========  =============  ======
+======  =====  =====  ==========  =============  ===========
 corner  alpha  beta   band        margin         orbit
-======  =====  =====  ==========  =============  ======
-tt      12.67  17.26  11.1-19.1   10.8%          coexists
-ss      13.30  14.43  11.4-17.4   20.4%          coexists
-ff      11.93  17.79  10.4-18.1   1.9%           coexists
-======  =====  =====  ==========  =============  ======
+======  =====  =====  ==========  =============  ===========
+tt      12.67  17.39  11.9-21.4   22.9%          coexists
+ss      13.30  14.75  12.9-20.9   12.7%          coexists
+ff      11.93  17.67  none        -7.4%          not decided
+======  =====  =====  ==========  =============  ===========
+
+At ff the normalized core from the release stays in one scroll at the design point, with the band's
+upper edge near beta 16.8, and the seed point of the large orbit holds no orbit with ff's curves
+and gamma of 0.057, so make window exits with an error there after drawing doc/window.png. The
+transistor macro is chaotic at ff in every bench of the clean-clone run (bits: 430 scroll changes,
+dwell_cv 0.52), and so is the model bench, which takes the measured OTA curves where make window
+takes linear ones (0-1 test K 0.998). With ota_a as the diode's replica and Rz of 1.5 kOhm the
+margins were 10.8% (tt), 20.4% (ss) and 1.9% (ff), and the orbit coexisted at every corner.
 
 The xcap bench and the model's load on X hold the diode's reference on REF, on the servo's CS to
 MIDG as in the core, and the servo's filter on MIDG. Before CS moved to MIDG they held REF on MID,
@@ -286,7 +296,7 @@ with CS then loading MID by 1.6 pF, and gave 10.8%, 18.7% and 3.3%. With the old
 benches X carries 253, 270 and 235 fF, against 254, 272 and 239 fF now, so the move of CS and CF
 itself lowers alpha at ff by about 2%.
 
-At ff beta sits near the band's upper edge, short of the 10% aimed at. CL of 19.4 um in place of
+With the replica, beta sat near the band's upper edge at ff. CL of 19.4 um in place of
 18.4 um, with Rz unchanged, was tried to move beta down by 8%. It also makes the inductor less
 active (g_p R -0.09, +0.005 and -0.13 at 30 MHz), which moves the band down with it: the margins
 became 2.9% (tt), 17.8% (ss) and -6.6% (ff, outside the band). In the macro the core stayed
@@ -620,9 +630,10 @@ pending list.
 ota_a input range
 -----------------
 
-ota_a's gm stays within 10% of its centre value only over +-50 mV (tt), +-36 mV (ss) and +-70 mV
-(ff), against +-150 mV, so the inductor is nonlinear where V2 swings. Three changes were tried,
-each on the ota and gyrator benches at tt, ss and ff:
+ota_a's gm stays within 10% of its centre value only over +-50 mV (tt), +-34 mV (ss) and +-74 mV
+(ff), against +-150 mV, so the inductor is nonlinear where V2 swings. These are the ota cell's
+figures, and the replica that ota_a was before gave +-50, +-36 and +-70 mV. Three changes were
+tried on the replica, each on the ota and gyrator benches at tt, ss and ff:
 
 1. The pair degenerated by 6.25 kOhm between split tails at three times the current (see
    "Extracted core in the macro"). The range reached +-239 mV (tt) and +-180 mV (ss), but gamma
@@ -908,3 +919,70 @@ None of these reaches an outer slope of +0.5 to +1 beyond the turn. A resistor i
 output bank caps the slope at R over its value, and the short mirror devices in front of it leave
 saturation too gradually to come close to that cap. An ideal slope of 1 beyond 0.45 V at X would
 only shrink the large orbit (see "Large orbit beside the double scroll").
+
+Gyrator loss against the res and cap corners
+--------------------------------------------
+
+With ota_a built as a replica of the diode's input stage and mirrors, and Rz of 1.5 kOhm, two
+crossings of the ranges failed on the bits bench (schematic, ``signoff sim sweeps/crossings.toml
+bits``):
+
+- ss with res and cap high, 1.98 V and 125 C. X spiralled into the outer equilibrium 0.28 V above
+  MID and stayed there, with one scroll change in the 64 samples. The servo ran REF 60 mV off MIDG
+  before the core flipped to the other side, where it stayed again. The wake-up measure read
+  13.5 us.
+- ff with res and cap low, 1.62 V and -40 C. The release ran into the large orbit within 1.3 us
+  (799 scroll changes, dwell_cv 0.033, outer swing 0.70 V).
+
+REF was within 5 mV of MIDG at the let-go in both. The gyrator bench gave g_p R at 30 MHz of -0.05
+and -0.33 at the two crossings, against -0.21 at tt, with beta of 20.7 and 13.3. In scratch copies
+of the bits runs, Rz of 1.07 kOhm (L = 2.5) made the ss crossing chaotic and 1.93 kOhm (L = 4.5)
+the ff crossing, while CL of 20 and 22 um, for beta near 17 and 14.5, left the ss crossing in one
+scroll. The inductor's loss therefore set both failures. At ss and 1.98 V it was too lossy, so the
+spiral around the outer equilibrium decayed, and at ff and 1.62 V too active, so the release gained
+energy up to the orbit.
+
+To first order g_p R is R gm_a gm_b (Rz - tau/CL) (see "Gyrator shunt loss over the band"). The
+replica's three mirrors lagged about 1 ns, most of tau, and Rz cancelled most of it, so g_p R was
+the small difference of two large terms. Rz follows the res corner and tau/CL the cap corner and
+the transistors, and at the two crossings they moved against each other.
+
+ota_a is now one ota cell, whose single mirror lags about 0.4 ns, and Rz is res_high_po with
+W = 2.5 and L = 0.5 (225 Ohm at tt). Scratch copies of the gyrator bench's run folders give beta
+and g_p R at 30 MHz (schematic):
+
+=========================================  =====  ==================  ==================
+corner                                     beta   g_p R, replica      g_p R, ota cell
+=========================================  =====  ==================  ==================
+tt                                         17.4   -0.21               -0.28
+ss                                         14.8   -0.09               -0.25
+ff                                         17.7   -0.23               -0.18
+ss, 1.62 V, 125 C                          15.1   -0.22               -0.28
+ss, 1.62 V, -40 C                          13.6   -0.21               -0.26
+ff, 1.62 V, 125 C, res and cap low         16.6   -0.22               -0.28
+ss, 1.98 V, 125 C, res and cap high        20.7   -0.05               -0.32
+ff, 1.62 V, -40 C, res and cap low         13.5   -0.33               -0.21
+=========================================  =====  ==================  ==================
+
+The replica's column is the landed gyrator before the change, with beta within 0.4 of the ota
+cell's. g_p R now moves with beta, larger in magnitude where beta is larger, which is what the
+chaotic band asks for: at beta 20.7 the core was chaotic at -0.28 and -0.35 and stayed in one
+scroll at -0.05, and at beta 13.3 to 13.6 it was chaotic at -0.19 to -0.26 and ran in the orbit
+at -0.28 and -0.33 (scratch bits runs). Rz sits between the two lengths that failed there: 190 Ohm
+(W = 3) left ss, 1.62 V and -40 C in the large orbit, and 280 Ohm (W = 2) woke up there in
+2.54 us.
+
+With 225 Ohm the bits bench is chaotic at tt, ss and ff, at the seven crossings of make
+crossings, at ss with res and cap high at 1.62 V and 125 C, and at ff with res and cap low at
+1.98 V and -40 C (scratch ``signoff sim``, schematic). X leaves the wake-up band on both sides
+0.52 to 1.26 us after the release in those runs, the latest at ss, 1.62 V and -40 C.
+
+The replica was built when a five-transistor ota_a's systematic offset (+3.1 mV at ss, -3.9 mV at
+ff) put the ones fraction at 0.78 (see "ota_a offset over the corners"). The servo now holds the
+mean of X on MIDG whatever the sum of the diode's and ota_a's offsets, so the replica is no longer
+needed for the balance of the scrolls.
+
+.. image:: crossings_trace.png
+
+The figure is drawn by ``python -m model.plots trace`` from the trace.txt of the bits runs at the
+two crossings, before and after the change.

@@ -64,7 +64,8 @@ First review
      - high
      - Diode mirrors of repeated unit devices whose input nodes sit near MID, as X does, and
        ota_a built as a replica of the diode's input stage (otasym), so that the two systematic
-       offsets cancel in the core asymmetry at every corner.
+       offsets cancel in the core asymmetry at every corner. Since the sixth review the servo
+       takes out both, and ota_a is a five-transistor cell.
      - diode_iv, bits at every corner
    * - B1
      - A plain flipped voltage follower fed VDDA/2 lands a Vgs low.
@@ -409,3 +410,24 @@ core ran.
      - high
      - CS and CF return to MIDG (design notes, "REF held against VSS after the let-go").
      - shorthold, supply, phases
+
+Sixth review
+------------
+
+A review of the crossings ran the bits bench at two more crossings of the ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss, 1.98 V, 125 C, res and cap high: one scroll. ff, 1.62 V, -40 C, both low: orbit.
+     - high
+     - ota_a a five-transistor cell, Rz 225 Ohm (design notes, "Gyrator loss against the res and
+       cap corners").
+     - crossings, bits

@@ -160,6 +160,25 @@ def band(betas, spreads, beta, floor=CHAOS):
     return low_edge, high_edge, min(beta - low_edge, high_edge - beta) / beta
 
 
+def orbit_coexists(alpha, beta, gamma, gp, table_u, table_f, lag, knee, corner):
+    """Whether a start on the large orbit stays periodic at the design point, None where the seed
+    point holds no orbit with these curves."""
+    def report(name, start):
+        here = judge(alpha, beta, gamma, gp, table_u, table_f, lag, start)
+        print(f"{corner} design point from {name}: alpha {alpha:.2f}, beta {beta:.2f}: "
+              f"{here[0]:.1f} changes per 100 tau0, dwell_cv {here[1]:.2f}, "
+              f"outer swing {here[2] * knee * 1e3:.0f} mV", flush=True)
+        return here
+
+    report("the release", RELEASE)
+    try:
+        orbit = orbit_state(gamma, table_u, table_f, lag)
+    except SystemExit as error:
+        print(f"{corner} orbit_coexists: not decided, {error}", flush=True)
+        return None
+    return bool(report("the large orbit", orbit)[1] < CHAOS)
+
+
 def main():
     if len(sys.argv) < 4:
         raise SystemExit("usage: python -m model.window OUTPUT_PNG ALPHA CORNER:DIODE_RUN:GYRATOR_RUN[:XCAP_RUN] ...")
@@ -169,6 +188,7 @@ def main():
     import matplotlib.pyplot as plt
 
     target, alpha_given, runs = Path(sys.argv[1]), float(sys.argv[2]), sys.argv[3:]
+    undecided = []
     figure, axes = plt.subplots(1, len(runs), figsize=(4 * len(runs), 3.6), dpi=90, squeeze=False)
     for panel, run in zip(axes[0], runs):
         fields = run.split(":")
@@ -203,18 +223,20 @@ def main():
         panel.set_xlabel("alpha = C2/C1")
         panel.set_ylabel("beta")
         # whether the large orbit coexists with the double scroll at the design point
-        orbit = orbit_state(gamma, table_u, table_f, lag)
-        for name, start in (("the release", RELEASE), ("the large orbit", orbit)):
-            here = judge(alpha, beta, gamma, gp, table_u, table_f, lag, start)
-            print(f"{corner} design point from {name}: alpha {alpha:.2f}, beta {beta:.2f}: "
-                  f"{here[0]:.1f} changes per 100 tau0, dwell_cv {here[1]:.2f}, "
-                  f"outer swing {here[2] * knee * 1e3:.0f} mV", flush=True)
-        print(f"{corner} orbit_coexists = {int(here[1] < CHAOS)}", flush=True)
+        coexists = orbit_coexists(alpha, beta, gamma, gp, table_u, table_f, lag, knee, corner)
+        if coexists is None:
+            undecided.append(corner)
+        else:
+            print(f"{corner} orbit_coexists = {int(coexists)}", flush=True)
     figure.suptitle("dwell_cv of the normalized core from the release (0: periodic or one scroll)",
                     fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")
+    if undecided:
+        print(f"orbit_coexists not decided at {', '.join(undecided)}", flush=True)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -136,6 +136,17 @@ def test_window_orbit_seed_without_an_orbit_fails(monkeypatch):
         window.orbit_state(0.037, table_u, table_f, lag=0.036)
 
 
+def test_orbit_coexists_is_undecided_without_an_orbit_at_the_seed(monkeypatch):
+    table_u, table_f = chua.tanh_diode(-1.6, slope=1.0)
+    monkeypatch.setattr(window, "ORBIT_SEED", (8.0, 20.0, 0.0))
+    assert window.orbit_coexists(13.6, 15.0, 0.037, 0.0, table_u, table_f, 0.036, 0.14, "tt") is None
+
+
+def test_orbit_coexists_where_the_orbit_start_stays_periodic():
+    table_u, table_f = chua.tanh_diode(-1.6, slope=1.0)
+    assert window.orbit_coexists(13.6, 15.0, 0.037, 0.0, table_u, table_f, 0.036, 0.14, "tt") is True
+
+
 def test_x_load_missing_figure_fails(tmp_path):
     (tmp_path / "run.log").write_text("diode_lag_ns = 1.1\n")
     with pytest.raises(SystemExit):

@@ -44,44 +44,44 @@ the second table.
 
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| wake-up (us) | wakeup | at most 2 | 0.93 | 1.04 | 0.87 | met, schematic |
-| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.531 | 0.469 | 0.531 | met, schematic; extracted core not in the macro |
-| scroll changes, 64 samples | bits | at least 64 at tt | 280 | | | met, schematic |
-| dwell spread (dwell_cv) | bits | at least 0.3 | 0.462 | 0.374 | 0.503 | met, schematic |
+| wake-up (us) | wakeup | at most 2 | 0.93 | 0.97 | 0.89 | met, schematic |
+| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.578 | 0.438 | 0.406 | met, schematic; extracted core not in the macro |
+| scroll changes, 64 samples | bits | at least 64 at tt | 340 | | | met, schematic |
+| dwell spread (dwell_cv) | bits | at least 0.3 | 0.424 | 0.513 | 0.522 | met, schematic |
 | Ga R | diode_iv | -1.96 to -1.30 | -1.606 | -1.429 | -1.688 | met, schematic |
 | Ga R at typical | diode_iv | -1.73 to -1.57 | -1.606 | | | met, schematic |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | diode_iv | at most 30 | 17.2 | | | met, schematic |
-| active supply current (mA) | bits | at most 1.0 at tt | 0.338 | | | met, schematic |
-| power-down supply current (uA) | pd | at most 1 at ff | | | 0.805 | met, schematic |
+| active supply current (mA) | bits | at most 1.0 at tt | 0.313 | | | met, schematic |
+| power-down supply current (uA) | pd | at most 1 at ff | | | 0.729 | met, schematic |
 | mid-rail buffer phase margin (deg) | midbuf | at least 55 | 73.3 | 82.3 | 70.6 | met, schematic |
 | bias start-up (ns) | bias_start | at most 1000 | 80 | 109 | 68 | met, schematic |
-| centroid of X, model against transistors (%) | model | at most 15 at tt | 4.7 | 1.1 | 11.9 | met, model and schematic |
-| Lyapunov exponent (1/us), stretch | model | at least 0.01 | 18.8 | 10.2 | 34.2 | met, model |
-| 0-1 test K, stretch | model | at least 0.9 | 0.999 | 0.998 | 0.998 | met, model |
-| min-entropy per raw bit, stretch | model | at least 0.9 | 0.969 | 0.955 | 0.976 | met, model |
+| centroid of X, model against transistors (%) | model | at most 15 at tt | 0.4 | 6.8 | 3.7 | met, model and schematic |
+| Lyapunov exponent (1/us), stretch | model | at least 0.01 | 21.2 | 16.7 | 28.5 | met, model |
+| 0-1 test K, stretch | model | at least 0.9 | 0.999 | 0.999 | 0.998 | met, model |
+| min-entropy per raw bit, stretch | model | at least 0.9 | 0.974 | 0.938 | 0.995 | met, model |
 | health testbench failures | logic | 0 | 0 | | | met, model bits |
 | samples before VALID | logic | at least 1024 | 1024 | | | met, model bits |
 | unknown outputs after reset | logic_reset | 0 | 0 | | | met |
 | routing violations | flow | 0 | 0 | | | met, stock flow |
 | worst setup slack (ns) | flow | at least 0 | 142.1 | | | met, stock flow |
 | worst hold slack (ns) | flow | at least 0 | 0.103 | | | met, stock flow |
-| time above MID, own row | bits | 0.45 to 0.55 | 0.486 | 0.501 | 0.479 | met, schematic |
-| lag test's largest count of 1008, a million model bits, own row | model | at most 740 | 569 | 655 | 570 | met, model |
-| outer swing (V), own row | bits | at least 0.17 | 0.295 | 0.182 | 0.430 | met, schematic |
-| scroll changes, 64 samples, own row | bits | at least 64 | 280 | 125 | 660 | met, schematic |
+| time above MID, own row | bits | 0.45 to 0.55 | 0.490 | 0.495 | 0.492 | met, schematic |
+| lag test's largest count of 1008, a million model bits, own row | model | at most 740 | 575 | 569 | 564 | met, model |
+| outer swing (V), own row | bits | at least 0.17 | 0.295 | 0.189 | 0.426 | met, schematic |
+| scroll changes, 64 samples, own row | bits | at least 64 | 340 | 232 | 430 | met, schematic |
 | return from the large orbit (us), own row | orbit | at most 10 | 20 | 20 | 20 | missed, schematic: never returns in the 20 us run; pending |
 | VALID during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
 | HEALTH_FAIL during the 64 samples (V), own row | bits | within +-0.2 | 0 | 0 | 0 | met, schematic |
 | REF alarm from the 16th sample on (V), own row | bits | within +-0.2 | 0.000 | 0.000 | 0.000 | met, schematic |
 | REF alarm high after the release (us), own row | bits | at most 4 | 0.76 | 1.09 | 0.43 | met, schematic |
-| wake-up, PD_N released 10 ns before a rising CLK edge (us), own row | shorthold | at most 2 | 0.67 | 0.53 | 0.39 | met, schematic |
-| scroll changes after that release, own row | shorthold | at least 64 | 284 | 120 | 667 | met, schematic |
-| dwell spread after that release, own row | shorthold | at least 0.3 | 0.511 | 0.393 | 0.533 | met, schematic |
-| outer swing after that release (V), own row | shorthold | 0.17 to 0.6 | 0.295 | 0.182 | 0.430 | met, schematic |
-| scroll changes after a 0.1 V supply step and back, own row | supply | at least 64 | 291 | 118 | 662 | met, schematic |
-| dwell spread after that step, own row | supply | at least 0.3 | 0.424 | 0.417 | 0.514 | met, schematic |
-| outer swing after that step (V), own row | supply | 0.17 to 0.6 | 0.295 | 0.183 | 0.431 | met, schematic |
-| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.516 | 0.331 | 0.548 | met, schematic |
+| wake-up, PD_N released 10 ns before a rising CLK edge (us), own row | shorthold | at most 2 | 0.45 | 0.71 | 0.41 | met, schematic |
+| scroll changes after that release, own row | shorthold | at least 64 | 327 | 237 | 439 | met, schematic |
+| dwell spread after that release, own row | shorthold | at least 0.3 | 0.581 | 0.471 | 0.533 | met, schematic |
+| outer swing after that release (V), own row | shorthold | 0.17 to 0.6 | 0.296 | 0.189 | 0.426 | met, schematic |
+| scroll changes after a 0.1 V supply step and back, own row | supply | at least 64 | 323 | 241 | 452 | met, schematic |
+| dwell spread after that step, own row | supply | at least 0.3 | 0.500 | 0.469 | 0.527 | met, schematic |
+| outer swing after that step (V), own row | supply | 0.17 to 0.6 | 0.296 | 0.189 | 0.426 | met, schematic |
+| dwell spread after a supply ramp, own row | ramp | at least 0.3 | 0.892 | 0.431 | 0.602 | met, schematic |
 | REF window, positive threshold (mV), own row | refwatch | 30 to 55 | 40.1 | 33.9 | 50.7 | met, schematic |
 | REF window, negative threshold (mV), own row | refwatch | -55 to -30 | -40.2 | -33.9 | -50.8 | met, schematic |
 | REF window, extra edges of OUT, own row | refwatch | 0 | 0 | 0 | 0 | met, schematic |
@@ -99,7 +99,7 @@ errors in the KLayout and Magic decks, LVS match, area 6390 um2.
 | diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
 
 Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.31 to
-0.59 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 18 to 22 s
+0.59 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 34 to 58 s
 in that run, beside the other benches on the same cores.
 The logic and flow rows run once, not at each corner. Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
