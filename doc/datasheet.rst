@@ -92,7 +92,7 @@ follows the supply, and only the offset of X's mean moves REF. Released at six p
 period, the core is chaotic at tt, ss and ff, with REF within 3.2 mV of MIDG 300 ns after the
 let-go (make phases). It stays chaotic while both supplies move 0.1 V into the range and back with
 1 us edges (supply bench). Over the 64 samples of the bits bench REF moves
-by a few millivolts at a typical die and by up to about 10 mV across mismatch samples (bits_mismatch
+by a few millivolts at a typical die and by up to about 16 mV across the chaotic mismatch samples (bits_mismatch
 record). The servo corrects an offset only while the core is chaotic. A die whose combined diode and
 inductor offset exceeds about 17 mV falls into the periodic orbit, and a core held in one scroll
 turns into a slow swing between the scrolls. In both cases the servo can run REF to the end of its
@@ -679,9 +679,12 @@ Known limitations
   The macro's figures therefore come from nrcore's schematic, and nrcore's own figures (ga_r,
   centre offset, area) from its extracted netlist.
 - The seven crossings of the ranges in the crossings record (make crossings, schematic) are
-  chaotic in the bits, shorthold and supply benches. The bits bench is also chaotic at ss with res
-  and cap high at 1.62 V and 125 C, and at ff with res and cap low at 1.98 V and -40 C (scratch
-  ``signoff sim`` runs). Other crossings of the ranges were not run.
+  chaotic in the bits, shorthold and supply benches. In scratch ``signoff sim`` runs the bits
+  bench is also chaotic at ss with res and cap high at 1.62 V, 125 C and at 1.98 V, -40 C, at ss
+  with res and cap low at 1.98 V and 125 C, at ff with res and cap low at 1.98 V and -40 C, and at
+  ff with res and cap high at 1.62 V and -40 C. At ss with res and cap low, 1.62 V and -40 C the
+  release ends in the large orbit, where beta is lowest (12.0). Other crossings of the ranges were
+  not run.
 - A step of both supplies across the whole range (1.98 to 1.62 V and back) with 10 ns edges throws
   the core into the large orbit. MID moves by 0.2 V within the edge, while C1, C2 and CL hold the
   tank against VSS. The same step with 100 ns edges, and a 0.1 V step with 10 ns edges, leave the
@@ -698,12 +701,11 @@ Known limitations
   the lag test fails the orbit: in a 540 us scratch run of the bits bench at tt with -30 mV planted
   (schematic, the health test in d_cosim), 982 of the first 1024 raw bits equalled the sample 15
   before, against the cutoff of 788, so such a die never asserts VALID.
-- Over ten mismatch seeds (make bits_mismatch, schematic) the core is chaotic on every seed at tt
-  and ff and on 6 at ss, where three seeds end in the large orbit and one changes scroll only 16
-  times, with every ones fraction within 0.31 to 0.59. Two of the six chaotic seeds at ss dwell in
-  one scroll for long stretches (dwell_cv 1.4 and 1.8). At ss three of the seeds never wake up
-  within the wakeup bench and one wakes up in 2.19 us, and the other six wake up in 0.97 to
-  1.05 us.
+- Over ten mismatch seeds (make bits_mismatch, schematic) the core is chaotic on every seed at ff,
+  on 9 at tt and on 6 at ss, where the other seeds end in the large orbit, with every ones
+  fraction within 0.36 to 0.67. At ss seed 1 never leaves the band on both sides within the wakeup
+  bench, and the other nine pass it in 0.94 to 1.02 us, among them seeds 2, 3 and 8, which run in
+  the orbit in the bits bench.
 - The diode's outer slope times R is +0.34 to +0.38 beyond +0.41 to +0.45 V from MID, and +0.12
   to +0.27 beyond -0.49 to -0.59 V (diode_iv, schematic). The MIM is 0.23 to 0.32 of the
   capacitance at X once the diode's lag is counted (xcap, schematic).

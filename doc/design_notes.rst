@@ -982,6 +982,25 @@ ff) put the ones fraction at 0.78 (see "ota_a offset over the corners"). The ser
 mean of X on MIDG whatever the sum of the diode's and ota_a's offsets, so the replica is no longer
 needed for the balance of the scrolls.
 
+Beta itself still spreads from 12.0 to 20.7 over the crossings run, and most of that follows the
+supply. At fixed process, passives and temperature, beta rises 24% from 1.62 to 1.98 V at ss with
+res and cap high and 125 C, and 35% at ff with res and cap low and -40 C (gyrator bench, scratch
+runs). The bias unit current rises 7 to 12% over that step, nearly all through the drain voltage
+of the four K devices, which follows VDDA; PMOS mirror devices four times as long took off only 1%.
+At a fixed VBN the OTAs' gm still rises 5.5 to 8%, 3 to 4% of it through the tails' drain voltage,
+which follows MID, and 2 to 4% with ideal tails. With the bias held at its 1.62 V operating point
+and the OTAs at 1.98 V, beta rose 18% and 22%. A bias and tails whose currents do not follow the
+supply are not built: at 1.62 V and -40 C VBP sits 0.27 V above VSS and an OTA's tail node 0.17 to
+0.19 V (0.38 V at 1.98 V and 125 C, ota bench operating point), at the edge of saturation, which
+leaves no room for a cascode.
+
+At the low end, ss with res and cap low at 1.62 V and -40 C (beta 12.0, g_p R -0.22) runs in the
+large orbit from the release (742 scroll changes, dwell_cv 0.043, scratch ``signoff sim`` of the
+bits bench), as it did with the replica and Rz of 1.5 kOhm (763, 0.057). Rz of 250 and 280 Ohm
+left it in the orbit. This crossing stands in the pending list. Over the ten mismatch seeds of make
+bits_mismatch the core is chaotic on every seed at ff, on 9 at tt and on 6 at ss, against 10, 10
+and 6 with the replica, and at ss nine seeds wake up within 1.02 us where six did before.
+
 .. image:: crossings_trace.png
 
 The figure is drawn by ``python -m model.plots trace`` from the trace.txt of the bits runs at the

@@ -98,8 +98,8 @@ errors in the KLayout and Magic decks, LVS match, area 6390 um2.
 | Ga R at typical, nrcore alone | nrcore_iv | -1.73 to -1.57 | -1.605 | | | met, extracted |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
 
-Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.31 to
-0.59 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 34 to 58 s
+Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.36 to
+0.67 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 34 to 58 s
 in that run, beside the other benches on the same cores.
 The logic and flow rows run once, not at each corner. Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
@@ -138,9 +138,11 @@ Records made outside CI, each with its generator:
 | `make layout` | nrcore's GDS in build/layout, drawn by Magic |
 
 The bits_mismatch, crossings, phases and window records were made on the present design. Over the
-ten seeds the core is chaotic on every seed at tt and ff and on 6 at ss, where seeds 2, 3 and 9
-end in the large periodic orbit and seed 8 changes scroll only 16 times, while every ones fraction
-stays within 0.31 to 0.59; these misses are listed in the record and in `signoff/pending`.
+ten seeds the core is chaotic on every seed at ff, on 9 at tt and on 6 at ss, where seed 2 at tt
+and seeds 1, 2, 3 and 8 at ss end in the large periodic orbit, while every ones fraction stays
+within 0.36 to 0.67; these misses are listed in the record and in `signoff/pending`. make window
+exits with an error because the orbit's seed point holds no orbit at ff, after it has drawn
+doc/window.png.
 
 ## Tools
 
@@ -165,7 +167,8 @@ periodic orbit never comes back to the double scroll (doc/design_notes.rst, "Lar
 the double scroll"). The other rows of `signoff/pending` have keys with no colon. They are the
 project's own open items, which no check of the two configurations judges (the extracted core
 inside the macro, the servo's capture range, four block budgets, the diode's outer slope, the MIM's share of X, the beta margin at ff, chaos over mismatch and wake-up
-over mismatch at ss), and the datasheet lists them as known limitations.
+over mismatch at ss, and a crossing that runs in the large orbit), and the datasheet lists them as
+known limitations.
 
 ## Layout of the repository
 
