@@ -121,8 +121,9 @@ make test
 ```
 
 A whole sign-off run of both configurations takes 23 to 29 minutes on 8 cores, and .ci/run on a
-clean clone, which builds everything first, 19 to 31 minutes (25.7 and 24.9 in the last two runs,
-with CI=true and an empty HOME). While you work on one bench, run it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
+clean clone, which builds everything first, 19 to 38 minutes (37.6 in the last run, with other
+simulations running beside it on the same cores, and 25.7 and 24.9 in the two before, with CI=true
+and an empty HOME). While you work on one bench, run it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
 
 Records made outside CI, each with its generator:
