@@ -274,9 +274,9 @@ transistor macro and draws a million raw bits.
      - 0.500
    * - time for a million samples (s)
      -
-     - 34
-     - 58
-     - 44
+     - 25
+     - 31
+     - 21
 
 These figures come from the model bench on the schematic in the whole ``signoff run
 signoff/hescro.toml`` of a clean-clone .ci/run. The transistors' centroid comes from a 64-sample

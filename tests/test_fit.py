@@ -226,18 +226,14 @@ def test_gyrator_cells_counts_ota_a_and_ota_b(tmp_path):
     assert fit.gyrator_cells(tmp_path) == (1, 5)
 
 
-def test_gyrator_cells_without_ota_a_fails(tmp_path):
+@pytest.mark.parametrize("line", [
+    "xb1 VDDA VSS PD PDB VBN MIDG Y V2 ota",
+    "xa VDDA VSS PD PDB VBN V2 MIDG Y ota",
+])
+def test_gyrator_cells_without_ota_a_or_ota_b_fails(tmp_path, line):
     spice = tmp_path / "spice"
     spice.mkdir()
-    (spice / "gyrator.spice").write_text("xb1 VDDA VSS PD PDB VBN MIDG Y V2 ota\n")
-    with pytest.raises(ValueError):
-        fit.gyrator_cells(tmp_path)
-
-
-def test_gyrator_cells_without_ota_b_fails(tmp_path):
-    spice = tmp_path / "spice"
-    spice.mkdir()
-    (spice / "gyrator.spice").write_text("xa VDDA VSS PD PDB VBN V2 MIDG Y ota\n")
+    (spice / "gyrator.spice").write_text(line + "\n")
     with pytest.raises(ValueError):
         fit.gyrator_cells(tmp_path)
 
