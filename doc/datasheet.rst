@@ -505,9 +505,9 @@ specification. Figures outside their budget stand in the pending list.
    * - comparator decision time (ns)
      - strongarm
      - 5
-     - 2.4
-     - 4.4
-     - 1.9
+     - 2.6
+     - 4.6
+     - 2.0
    * - release to HVY falling, over four CLK phases (ns)
      - pdctl
      -

@@ -555,6 +555,28 @@ the comparator drew 1.01 uA, most of it through MPP (W 4, L 0.15), which is off 
 CKP held low by an L = 8 NMOS. MPP is now L = 0.35. The pd bench gives 0.804 uA at ff, and the
 decision takes 2.4 ns (tt), 4.4 ns (ss) and 4.8 ns (ss, 1.62 V, -40 C with typical passives).
 
+Comparator latch leakage after a run
+------------------------------------
+
+The pd bench took the power-down current only after power-up, when the comparator's latch holds
+RAW high, but the latch keeps the last decision of a run through power-down. With RAW low the
+output PMOS MOP (W/L 1/0.15) is off with the whole VDDA across it. pfet_01v8 at L = 0.15 leaks
+about 0.2 uA per um of width at ff, 1.98 V and 125 C (operating points of one device: 206 nA at
+W 1, 145 nA at W 0.84), 12 nA at L 0.18 and below 0.1 nA at L 0.25, while the NMOS leak below
+2 nA. In a scratch run at that corner, strongarm with RAW's level shifter in the power-down state
+(CK low, both inputs at VSS) drew 464 nA with RAW high and 670 nA with RAW low, almost all of it
+through its off PMOS: MISP and MIRP in both states, MQP2 or MBP2, and MOP with RAW low. The pd
+bench now also takes the current after a run that ends with RAW low and one that ends with RAW
+high; on the design before the fix it read 0.729, 0.933 and 0.728 uA at ff (signoff sim,
+schematic).
+
+MISP, MIRP, MQP2 and MBP2 are now L = 0.18 and MOP L = 0.25, at their widths. The cell with the
+level shifter draws 63 nA in both states, the pd bench reads 0.328, 0.326 and 0.324 uA at ff, and
+the strongarm bench gives a decision of 2.56, 4.62 and 2.01 ns at tt, ss and ff against 2.45, 4.41
+and 1.92 ns, with the offset and both kicks within 0.01 mV of their earlier values (scratch runs,
+schematic). L = 0.25 on all seven PMOS of the inverters, the latch and the output, at 1.5 times
+the width, cut the cell to 32 nA but slowed the decision by 12 to 14%.
+
 Via2 enclosure in the layout
 ----------------------------
 
@@ -766,7 +788,7 @@ Level shifter leakage in power-down
 -----------------------------------
 
 The power-down current at ff, 1.98 V and 125 C rose from 0.804 to 0.949 uA, against at most 1 uA,
-when the level shifters of the health test came in. RAW stays high in power-down, so the input
+when the level shifters of the health test came in. After power-up RAW is high, so the input
 inverter of its level shifter leaked through its off PMOS, W/L 0.84/0.15, with the whole VDDA
 across it. With that level shifter replaced by a resistor, a scratch run of the pd bench at ff
 gave 0.805 uA. Both devices of the input inverter are now 1 um long, and the pd bench at ff gives
