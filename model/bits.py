@@ -40,11 +40,18 @@ def window_figures(columns, first, vdda, vddd):
     window = (time >= edges[0]) & (time <= end)
     exits = measure.band_exits(time[window], x[window], mid[window], waveform.OUTER_SWING_V / 2)
     changes = measure.scroll_changes(exits)
+    above_mid = measure.time_above(time[window], x[window], mid[window])
+
+    # X against MID at the edges themselves, where the comparator decides: a core whose scroll
+    # changes lock to CK sits on one side at the edges more often than over the whole time
+    at_edges = float(np.mean(np.interp(edges, time, x) > np.interp(edges, time, mid)))
     return {
         "ones_fraction": measure.ones_fraction(bits),
         "scroll_changes": len(changes),
         "dwell_cv": measure.dwell_cv(changes),
-        "above_mid": measure.time_above(time[window], x[window], mid[window]),
+        "above_mid": above_mid,
+        "above_at_edges": at_edges,
+        "edge_excess": at_edges - above_mid,
         "outer_swing_v": float(np.percentile(np.abs(x[window] - mid[window]), 99)),
     }
 

@@ -119,6 +119,21 @@ def test_bits_window_follows_release(tmp_path):
         assert bits.figures(columns, VDD, VDD)["ones_fraction"] == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("around_edges, at_edges, above", [(True, 1.0, 0.4), (False, 0.0, 0.6)])
+def test_bits_edge_excess(tmp_path, around_edges, at_edges, above):
+    # X above MID for 200 ns around each rising CLK edge, from 50 ns before it, or for the other
+    # 300 ns of each period: the falling edges lie in the other part
+    time, _, mid, raw, clock, pd_n = bits_signals([0] * 80)
+    near = (time - 0.25e-6 + 50e-9) % 0.5e-6 < 200e-9
+    x = MID + 0.3 * np.where(near == around_edges, 1.0, -1.0)
+    write(tmp_path / "bits.txt", time, x, mid, raw, clock, pd_n)
+    columns = waveform.read(tmp_path / "bits.txt", ["x", "mid", "raw", "clk", "pd_n"])
+    found = bits.figures(columns, VDD, VDD)
+    assert found["above_at_edges"] == pytest.approx(at_edges)
+    assert found["above_mid"] == pytest.approx(above, abs=0.005)
+    assert found["edge_excess"] == pytest.approx(at_edges - above, abs=0.005)
+
+
 def test_bits_two_releases_fail(tmp_path):
     time, x, mid, raw, clock, pd_n = bits_signals([0] * 80)
     pd_n[(time > 1e-6) & (time < 1.1e-6)] = 0.0
