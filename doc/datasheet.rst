@@ -44,7 +44,7 @@ Pins
      - power-down, active low
    * - RAW
      - output
-     - raw bit, one a clock, held by an SR latch
+     - raw bit, one a clock, held by an SR latch, also through power-down
    * - HEALTH_FAIL
      - output
      - a health test has failed since reset, VDDD level
@@ -80,8 +80,12 @@ a 10 us ramp (bias_start bench). A ramp much slower than that can still end afte
 .. image:: wakeup.png
 
 The comparator samples X against MID on the rising edge of CK, and the SR latch holds the decision
-on RAW until the next edge. The ones fraction follows the core's asymmetry, not the comparator's
-offset.
+on RAW until the next edge, and through power-down. The ones fraction follows the core's
+asymmetry, not the comparator's offset. Over 64 samples it scatters as 64 independent fair bits
+would: in scratch bits runs of 100 to 250 us at ss (schematic), X lay above MID at a share of the
+samples outside 0.30 to 0.70 in 0.14% of the 64-sample windows, taken at every start and at sample
+phases 10 ns apart, against 0.16% for fair bits, and the CLK phases of the scroll changes were
+uniform (design notes, "Ones fraction against the CLK phase at ss").
 
 While X is held, REF is switched to MIDG, the filtered mid-rail that the gyrator also takes as its
 reference, so every let-go starts with the diode centred on the inductor's reference. After the
@@ -505,9 +509,9 @@ specification. Figures outside their budget stand in the pending list.
    * - comparator decision time (ns)
      - strongarm
      - 5
-     - 2.6
-     - 4.6
-     - 2.0
+     - 2.5
+     - 4.5
+     - 1.9
    * - release to HVY falling, over four CLK phases (ns)
      - pdctl
      -

@@ -570,12 +570,55 @@ bench now also takes the current after a run that ends with RAW low and one that
 high; on the design before the fix it read 0.729, 0.933 and 0.728 uA at ff (signoff sim,
 schematic).
 
-MISP, MIRP, MQP2 and MBP2 are now L = 0.18 and MOP L = 0.25, at their widths. The cell with the
-level shifter draws 63 nA in both states, the pd bench reads 0.328, 0.326 and 0.324 uA at ff, and
-the strongarm bench gives a decision of 2.56, 4.62 and 2.01 ns at tt, ss and ff against 2.45, 4.41
-and 1.92 ns, with the offset and both kicks within 0.01 mV of their earlier values (scratch runs,
-schematic). L = 0.25 on all seven PMOS of the inverters, the latch and the output, at 1.5 times
-the width, cut the cell to 32 nA but slowed the decision by 12 to 14%.
+MQP2 and MBP2 are now L = 0.18 and MOP L = 0.25, at their widths. The cell with the level
+shifter draws 331 nA in both states, and the pd bench reads 0.596, 0.592 and 0.592 uA at ff
+(signoff sim, schematic). The strongarm bench gives a decision of 2.49, 4.48 and 1.95 ns at tt, ss
+and ff against 2.45, 4.41 and 1.92 ns, and 4.86 ns at ss, 1.62 V, -40 C with typical passives
+against 4.79 ns, with the offset and both kicks within 0.01 mV of their earlier values. MISP and
+MIRP, the inverters off SB and RB, lie on the decision path and stay at L = 0.15. At L = 0.18 they
+cut the cell to 63 nA, but the decision at ss, 1.62 V, -40 C took 5.03 ns, beyond the plan's 5 ns
+(crossings record of that design), and L = 0.25 on all seven PMOS of the inverters, the latch and
+the output at 1.5 times the width (32 nA) slowed the decision by 12 to 14% (scratch runs,
+schematic).
+
+Ones fraction against the CLK phase at ss
+-----------------------------------------
+
+With ota_a as the diode's replica, the core at ss changed scroll about 120 times in the 64
+samples, a mean dwell in a scroll of about 260 ns, half the CLK period. After a 100 us supply ramp
+with PD_N low, sky130_fd_sc_hd__buf_2 drivers on CLK and PD_N and a release 10.5 ns after a rising
+CLK edge, X lay above MID at 64% of the 64 rising edges and at 36% of the instants 250 ns after
+them, with 0.50 of the time above MID (scratch run of that design, schematic). The same run with
+the comparator's CK tied low, so that it neither decides nor kicks, gave the same profile: 62% at
+the edges and 36% 100 ns after them. The sign of X - MID of that core alternated nearly
+periodically, with its spectrum's peak at 1.8 to 2.1 MHz, and the 2 MHz samples strobed that
+alternation at a slowly moving phase. The profile needed no coupling from CK.
+
+The bits bench now prints above_at_edges, the share of the 64 rising CK edges at which X lies above
+MID, and edge_excess, that share less the time above MID, and the own row edge_lock holds
+edge_excess within +-0.15 at ss for four release phases over the CLK period. On the core with the
+five-transistor ota_a, which changes scroll 236 to 254 times in the 64 samples at ss, the row reads
+-0.103 to -0.008 (signoff sim, schematic); run on the earlier core it read -0.049 to +0.110.
+
+Scratch bits runs of the present core at ss, 100 to 250 us long (schematic), looked for a lock to
+CK: with the 1 us ramp and releases 0.35, 0.01 and 0.21 us after a rising CLK edge, and with the
+buf_2 drivers and a release 10.5 ns after an edge after the 1 us and the 100 us ramps.
+
+- The CLK phases of the 726 to 1196 scroll changes of each run are uniform within noise: the
+  Rayleigh statistic of their first and second harmonics is 0.011 to 0.059, where random phases
+  give about one over the root of their count, 0.029 to 0.037.
+- Over each whole run the share at the edges is within 0.09 of the time share, 2.5 standard
+  errors of a share of independent samples.
+- Over 64-sample windows at every start and at sample phases 10 ns apart, edge_excess has a
+  standard deviation of 0.056 to 0.086, and 0.055 and 0.064 with the comparator's CK tied low,
+  0.061 and 0.063 with X buffered into the comparator, which removes its kick on X. The share of
+  windows with edge_excess beyond +-0.15 is 0.6 to 6.7%, 0.3 and 1.5% with CK tied low, and 0.7%
+  with X buffered. The runs are too few to tell these apart.
+- Of the 44,600 windows of the five runs with the comparator as drawn, 0.14% have a share outside
+  0.30 to 0.70, against 0.16% for 64 independent fair bits.
+
+No coupling from CK into the present core was found, so the design is not changed for it. The
+sign of its X - MID has its spectrum's peak at 3.5 to 4.0 MHz.
 
 Via2 enclosure in the layout
 ----------------------------

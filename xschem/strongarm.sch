@@ -150,24 +150,24 @@ C {lab_pin.sym} 2380 150 0 0 {name=l89 lab=CKB}
 C {lab_pin.sym} 2420 180 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 2420 150 0 1 {name=l91 lab=VSS}
 T {L 8 with CP slows the CKP fall, DP and DN reset slowly} 2450 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=MISP L=0.18 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=MISP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -330 0 1 {name=l92 lab=VDDA}
 C {lab_pin.sym} 2980 -300 0 0 {name=l93 lab=SB}
 C {lab_pin.sym} 3020 -270 0 1 {name=l94 lab=S}
 C {lab_pin.sym} 3020 -300 0 1 {name=l95 lab=VDDA}
-T {inverter keeps the latch state off SB; L 0.18, off in power-down: 11 nA at ff and 125 C against 145 nA at L 0.15} 3050 -320 0 0 0.2 0.2 {}
+T {inverter keeps the latch state off SB; L 0.15 on the decision path, though off in power-down it leaks 145 nA at ff and 125 C} 3050 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -150 0 0 {name=MISN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -180 0 1 {name=l96 lab=S}
 C {lab_pin.sym} 2980 -150 0 0 {name=l97 lab=SB}
 C {lab_pin.sym} 3020 -120 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 3020 -150 0 1 {name=l99 lab=VSS}
 T {inverter keeps the latch state off SB} 3050 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MIRP L=0.18 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MIRP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l100 lab=VDDA}
 C {lab_pin.sym} 2980 0 0 0 {name=l101 lab=RB}
 C {lab_pin.sym} 3020 30 0 1 {name=l102 lab=R}
 C {lab_pin.sym} 3020 0 0 1 {name=l103 lab=VDDA}
-T {inverter keeps the latch state off RB; L 0.18 as MISP} 3050 -20 0 0 0.2 0.2 {}
+T {inverter keeps the latch state off RB; L 0.15 as MISP} 3050 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 150 0 0 {name=MIRN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 120 0 1 {name=l104 lab=R}
 C {lab_pin.sym} 2980 150 0 0 {name=l105 lab=RB}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 3020 420 0 1 {name=l112 lab=NQ}
 C {lab_pin.sym} 2980 450 0 0 {name=l113 lab=QB}
 C {lab_pin.sym} 3020 480 0 1 {name=l114 lab=Q}
 C {lab_pin.sym} 3020 450 0 1 {name=l115 lab=VDDA}
-T {NOR latch, series PMOS; L 0.18, off in power-down with Q low} 3050 430 0 0 0.2 0.2 {}
+T {NOR latch, series PMOS; L 0.18, off in power-down with Q low: 11 nA at ff and 125 C against 145 nA at L 0.15} 3050 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MQN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l116 lab=Q}
 C {lab_pin.sym} 2980 600 0 0 {name=l117 lab=R}
