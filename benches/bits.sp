@@ -8,11 +8,8 @@ HESCRO bits: whole macro, 64 samples at 2 MHz
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 
-* PD_N released at trel, after the power-on count; CLK at 2 MHz, both through 1 kOhm with 2 ns edges.
-* A release moved by trel must stay within 9.76 and 10.24 us, between the rising CLK edges at 9.75
-* and 10.25 us, so that the 64 samples still start at the edge at 12.25 us.
-.param trel = 10.1u
-vpdn pdn_src 0 pwl(0 0 {trel} 0 {trel + 2n} {vdd})
+* PD_N released at 10.1 us, after the power-on count; CLK at 2 MHz, both through 1 kOhm with 2 ns edges
+vpdn pdn_src 0 pwl(0 0 10.1u 0 10.102u {vdd})
 rpdn pdn_src pd_n 1k
 vclk clk_src 0 pulse(0 {vddd} 1250n 2n 2n 248n 500n)
 rclk clk_src clk 1k
@@ -32,10 +29,8 @@ let idd_active_ma = -idd_avg * 1e3
 echo "idd_active_ma = $&idd_active_ma"
 
 * health test outputs from the release on, inside its start-up window
-let half = v(vdda)[length(v(vdda)) - 1] / 2
-meas tran t_release when v(pd_n)=$&half rise=1
-meas tran valid_max_v max v(valid) from=$&t_release to=44.6u
-meas tran health_fail_max_v max v(health_fail) from=$&t_release to=44.6u
+meas tran valid_max_v max v(valid) from=10.1u to=44.6u
+meas tran health_fail_max_v max v(health_fail) from=10.1u to=44.6u
 echo "valid_max_v = $&valid_max_v"
 echo "health_fail_max_v = $&health_fail_max_v"
 
@@ -49,7 +44,7 @@ let step = time[1,$last] - time[0,$last - 1]
 let alarm = v(xdut.refout)
 let supply = v(vdda)
 let alarm_high = alarm[1,$last] gt supply[1,$last]/2
-let released = time[1,$last] gt t_release
+let released = time[1,$last] gt 10.1u
 let ref_alarm_high_us = mean(step * alarm_high * released) * length(step) * 1e6
 echo "ref_alarm_max_v = $&ref_alarm_max_v"
 echo "ref_alarm_high_us = $&ref_alarm_high_us"

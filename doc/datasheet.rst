@@ -509,8 +509,8 @@ specification. Figures outside their budget stand in the pending list.
    * - comparator decision time (ns)
      - strongarm
      - 5
-     - 2.5
-     - 4.5
+     - 2.4
+     - 4.4
      - 1.9
    * - release to HVY falling, over four CLK phases (ns)
      - pdctl

@@ -567,19 +567,36 @@ W 1, 145 nA at W 0.84), 12 nA at L 0.18 and below 0.1 nA at L 0.25, while the NM
 (CK low, both inputs at VSS) drew 464 nA with RAW high and 670 nA with RAW low, almost all of it
 through its off PMOS: MISP and MIRP in both states, MQP2 or MBP2, and MOP with RAW low. The pd
 bench now also takes the current after a run that ends with RAW low and one that ends with RAW
-high; on the design before the fix it read 0.729, 0.933 and 0.728 uA at ff (signoff sim,
-schematic).
+high. At ff it reads 0.729, 0.933 and 0.728 uA (signoff sim, schematic), so idd_pd is 0.933 uA
+against at most 1 uA.
 
-MQP2 and MBP2 are now L = 0.18 and MOP L = 0.25, at their widths. The cell with the level
-shifter draws 331 nA in both states, and the pd bench reads 0.596, 0.592 and 0.592 uA at ff
-(signoff sim, schematic). The strongarm bench gives a decision of 2.49, 4.48 and 1.95 ns at tt, ss
-and ff against 2.45, 4.41 and 1.92 ns, and 4.86 ns at ss, 1.62 V, -40 C with typical passives
-against 4.79 ns, with the offset and both kicks within 0.01 mV of their earlier values. MISP and
-MIRP, the inverters off SB and RB, lie on the decision path and stay at L = 0.15. At L = 0.18 they
-cut the cell to 63 nA, but the decision at ss, 1.62 V, -40 C took 5.03 ns, beyond the plan's 5 ns
-(crossings record of that design), and L = 0.25 on all seven PMOS of the inverters, the latch and
-the output at 1.5 times the width (32 nA) slowed the decision by 12 to 14% (scratch runs,
-schematic).
+The state can be made not to matter by longer PMOS where the leakage flows, but no such change is
+kept. Two were tried (strongarm bench and whole-macro records, schematic):
+
+1. MISP, MIRP, MQP2 and MBP2 at L = 0.18 and MOP at L = 0.25: the cell with the level shifter
+   drew 63 nA in both states, but the decision took 5.03 ns at ss, 1.62 V, -40 C with typical
+   passives (crossings record), beyond the plan's 5 ns, against 4.79 ns. MISP and MIRP lie on every
+   decision's path. L = 0.25 on all seven PMOS at 1.5 times the width (32 nA) slowed the decision
+   by 12 to 14%.
+2. MQP2 and MBP2 at L = 0.18 and MOP at L = 0.25: 331 nA in both states, the pd bench at 0.596,
+   0.592 and 0.592 uA, the decision 2.49, 4.48 and 1.95 ns at tt, ss and ff and 4.86 ns at ss,
+   1.62 V, -40 C, with the offset and both kicks within 0.01 mV. But the shorthold bench at ss then
+   read a wake-up of 2.48 us against at most 2 us. These devices have no electrical path to the
+   core, so they change its trajectory only through the simulator's time steps, as a release moved
+   by a fraction of a nanosecond does. Released at 10.2399, 10.24, 10.2401 and 10.241 us, the core
+   at ss woke up in 2.21, 2.48, 2.35 and 1.02 us with this cell and in 1.94, 0.71, 1.33 and 1.02 us
+   with the cell as it is (scratch runs). In the slow runs X reached +0.2 V within 0.1 us of the
+   let-go but its negative peaks stayed at -0.11 to -0.15 V, inside the band, for up to 2 us. The
+   wake-up at ss thus has a spread that these runs do not bound, which stands in the pending list.
+
+With the first trial, make bits_mismatch found 5 of 10 seeds chaotic at ss against 6 before: seed 9
+ended in the large orbit. That seed is at the edge of the orbit's basin: released at 10.099 and
+10.103 us it was chaotic, at 10.100 to 10.102 us it ended in the orbit, and with the comparator as
+it is it turned from chaotic to the orbit when the bits bench's release time was written as
+{trel + 2n} in place of 10.102u (scratch runs), and the bits bench at ss read other figures when
+its times were written as {10.1u + dtrel}. The bits bench therefore keeps its release at a fixed
+time, and the own row edge_lock takes its release phases from the shorthold bench, whose release
+is the parameter trel.
 
 Ones fraction against the CLK phase at ss
 -----------------------------------------
@@ -595,10 +612,13 @@ periodically, with its spectrum's peak at 1.8 to 2.1 MHz, and the 2 MHz samples 
 alternation at a slowly moving phase. The profile needed no coupling from CK.
 
 The bits bench now prints above_at_edges, the share of the 64 rising CK edges at which X lies above
-MID, and edge_excess, that share less the time above MID, and the own row edge_lock holds
-edge_excess within +-0.15 at ss for four release phases over the CLK period. On the core with the
-five-transistor ota_a, which changes scroll 236 to 254 times in the 64 samples at ss, the row reads
--0.103 to -0.008 (signoff sim, schematic); run on the earlier core it read -0.049 to +0.110.
+MID, and edge_excess, that share less the time above MID, and so do the shorthold and supply
+benches, which take their samples the same way. The own row edge_lock holds edge_excess within
++-0.2 at ss in the shorthold bench for PD_N released 10.5, 135, 260 and 385 ns after a rising CLK
+edge: a core that spends half its time above MID then keeps its ones fraction within 0.30 to 0.70.
+On the present core the row reads -0.150 to -0.015, with ones fractions of 0.328 to 0.516
+(signoff sim, schematic). In scratch bits runs with the release moved over the same phases, it
+read -0.049 to +0.110 on the earlier core.
 
 Scratch bits runs of the present core at ss, 100 to 250 us long (schematic), looked for a lock to
 CK: with the 1 us ramp and releases 0.35, 0.01 and 0.21 us after a rising CLK edge, and with the
@@ -618,7 +638,12 @@ buf_2 drivers and a release 10.5 ns after an edge after the 1 us and the 100 us 
   0.30 to 0.70, against 0.16% for 64 independent fair bits.
 
 No coupling from CK into the present core was found, so the design is not changed for it. The
-sign of its X - MID has its spectrum's peak at 3.5 to 4.0 MHz.
+sign of its X - MID has its spectrum's peak at 3.5 to 4.0 MHz. Windows that start 2 us after a
+release scatter more: with the trial comparators of "Comparator latch leakage after a run", which
+change the core's trajectory only through the time steps, edge_excess reached +0.155 in the bits
+bench at ss, 1.62 V, 125 C, and -0.164 and +0.159 in the shorthold bench at ss with releases 110
+and 210 ns after a rising CLK edge (ones fractions 0.578, 0.344 and 0.656; scratch crossings and
+phases runs, schematic). That is why the row's bound is +-0.2 and not +-0.15.
 
 Via2 enclosure in the layout
 ----------------------------

@@ -431,3 +431,24 @@ A review of the crossings ran the bits bench at two more crossings of the ranges
      - ota_a a five-transistor cell, Rz 225 Ohm (design notes, "Gyrator loss against the res and
        cap corners").
      - crossings, bits
+
+Seventh review
+--------------
+
+A review took the power-down current after a run and the ones fraction at ss against the CLK phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Power-down current read with RAW high; ss ones fraction unread against CLK phase.
+     - medium
+     - pd bench reads both states; no CK coupling (design notes, "Comparator latch leakage after
+       a run", "Ones fraction against the CLK phase at ss").
+     - pd, edge_lock

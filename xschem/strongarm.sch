@@ -155,7 +155,7 @@ C {lab_pin.sym} 3020 -330 0 1 {name=l92 lab=VDDA}
 C {lab_pin.sym} 2980 -300 0 0 {name=l93 lab=SB}
 C {lab_pin.sym} 3020 -270 0 1 {name=l94 lab=S}
 C {lab_pin.sym} 3020 -300 0 1 {name=l95 lab=VDDA}
-T {inverter keeps the latch state off SB; L 0.15 on the decision path, though off in power-down it leaks 145 nA at ff and 125 C} 3050 -320 0 0 0.2 0.2 {}
+T {inverter keeps the latch state off SB} 3050 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -150 0 0 {name=MISN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -180 0 1 {name=l96 lab=S}
 C {lab_pin.sym} 2980 -150 0 0 {name=l97 lab=SB}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 3020 -30 0 1 {name=l100 lab=VDDA}
 C {lab_pin.sym} 2980 0 0 0 {name=l101 lab=RB}
 C {lab_pin.sym} 3020 30 0 1 {name=l102 lab=R}
 C {lab_pin.sym} 3020 0 0 1 {name=l103 lab=VDDA}
-T {inverter keeps the latch state off RB; L 0.15 as MISP} 3050 -20 0 0 0.2 0.2 {}
+T {inverter keeps the latch state off RB} 3050 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 150 0 0 {name=MIRN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 120 0 1 {name=l104 lab=R}
 C {lab_pin.sym} 2980 150 0 0 {name=l105 lab=RB}
@@ -180,12 +180,12 @@ C {lab_pin.sym} 2980 300 0 0 {name=l109 lab=R}
 C {lab_pin.sym} 3020 330 0 1 {name=l110 lab=NQ}
 C {lab_pin.sym} 3020 300 0 1 {name=l111 lab=VDDA}
 T {NOR latch, holds RAW while SB and RB reset} 3050 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 450 0 0 {name=MQP2 L=0.18 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 450 0 0 {name=MQP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 420 0 1 {name=l112 lab=NQ}
 C {lab_pin.sym} 2980 450 0 0 {name=l113 lab=QB}
 C {lab_pin.sym} 3020 480 0 1 {name=l114 lab=Q}
 C {lab_pin.sym} 3020 450 0 1 {name=l115 lab=VDDA}
-T {NOR latch, series PMOS; L 0.18, off in power-down with Q low: 11 nA at ff and 125 C against 145 nA at L 0.15} 3050 430 0 0 0.2 0.2 {}
+T {NOR latch, series PMOS} 3050 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MQN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l116 lab=Q}
 C {lab_pin.sym} 2980 600 0 0 {name=l117 lab=R}
@@ -204,12 +204,12 @@ C {lab_pin.sym} 3580 -300 0 0 {name=l125 lab=S}
 C {lab_pin.sym} 3620 -270 0 1 {name=l126 lab=NB}
 C {lab_pin.sym} 3620 -300 0 1 {name=l127 lab=VDDA}
 T {NOR latch, series PMOS} 3650 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -150 0 0 {name=MBP2 L=0.18 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -150 0 0 {name=MBP2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -180 0 1 {name=l128 lab=NB}
 C {lab_pin.sym} 3580 -150 0 0 {name=l129 lab=Q}
 C {lab_pin.sym} 3620 -120 0 1 {name=l130 lab=QB}
 C {lab_pin.sym} 3620 -150 0 1 {name=l131 lab=VDDA}
-T {NOR latch, series PMOS; L 0.18, off in power-down with Q high} 3650 -170 0 0 0.2 0.2 {}
+T {NOR latch, series PMOS} 3650 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 0 0 0 {name=MBN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=l132 lab=QB}
 C {lab_pin.sym} 3580 0 0 0 {name=l133 lab=S}
@@ -222,12 +222,12 @@ C {lab_pin.sym} 3580 150 0 0 {name=l137 lab=Q}
 C {lab_pin.sym} 3620 180 0 1 {name=l138 lab=VSS}
 C {lab_pin.sym} 3620 150 0 1 {name=l139 lab=VSS}
 T {NOR latch, feedback} 3650 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MOP L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 300 0 0 {name=MOP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 1 {name=l140 lab=VDDA}
 C {lab_pin.sym} 3580 300 0 0 {name=l141 lab=QB}
 C {lab_pin.sym} 3620 330 0 1 {name=l142 lab=RAW}
 C {lab_pin.sym} 3620 300 0 1 {name=l143 lab=VDDA}
-T {drives RAW: 20 fF and one flop input; L 0.25, off in power-down with RAW low: under 0.1 nA against 206 nA at L 0.15} 3650 280 0 0 0.2 0.2 {}
+T {drives RAW: 20 fF and one flop input} 3650 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 450 0 0 {name=MON L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 420 0 1 {name=l144 lab=RAW}
 C {lab_pin.sym} 3580 450 0 0 {name=l145 lab=QB}

@@ -52,7 +52,7 @@ the second table.
 | Ga R at typical | diode_iv | -1.73 to -1.57 | -1.606 | | | met, schematic |
 | diode centre, 3 sigma of 40 mismatch runs (mV) | diode_iv | at most 30 | 17.2 | | | met, schematic |
 | active supply current (mA) | bits | at most 1.0 at tt | 0.313 | | | met, schematic |
-| power-down supply current (uA) | pd | at most 1 at ff | | | 0.729 | met, schematic |
+| power-down supply current, worst of after power-up and after runs ending with RAW low and high (uA) | pd | at most 1 at ff | | | 0.933 | met, schematic |
 | mid-rail buffer phase margin (deg) | midbuf | at least 55 | 73.3 | 82.3 | 70.6 | met, schematic |
 | bias start-up (ns) | bias_start | at most 1000 | 80 | 109 | 68 | met, schematic |
 | centroid of X, model against transistors (%) | model | at most 15 at tt | 0.4 | 6.8 | 3.7 | met, model and schematic |
@@ -66,6 +66,7 @@ the second table.
 | worst setup slack (ns) | flow | at least 0 | 142.1 | | | met, stock flow |
 | worst hold slack (ns) | flow | at least 0 | 0.103 | | | met, stock flow |
 | time above MID, own row | bits | 0.45 to 0.55 | 0.490 | 0.495 | 0.492 | met, schematic |
+| X above MID at the CK edges less its time above MID, four release phases, own row | shorthold | within +-0.2 at ss | | -0.150 to -0.015 | | met, schematic |
 | lag test's largest count of 1008, a million model bits, own row | model | at most 740 | 575 | 569 | 564 | met, model |
 | outer swing (V), own row | bits | at least 0.17 | 0.295 | 0.189 | 0.426 | met, schematic |
 | scroll changes, 64 samples, own row | bits | at least 64 | 340 | 232 | 430 | met, schematic |
