@@ -100,7 +100,7 @@ errors in the KLayout and Magic decks, LVS match, area 6390 um2.
 | diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
 
 Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.36 to
-0.67 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 21 to 31 s
+0.67 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 18 to 29 s
 in that run, beside the other benches on the same cores.
 The logic and flow rows run once, not at each corner. Every row or part that is not met or not built stands in `signoff/pending` with its reason.
 
@@ -122,9 +122,9 @@ make test
 ```
 
 A whole sign-off run of both configurations takes 23 to 29 minutes on 8 cores, and .ci/run on a
-clean clone, which builds everything first, 19 to 38 minutes (24.3 in the last run and 37.6 in the
-one before, which had other simulations running beside it on the same cores, with CI=true and an
-empty HOME). While you work on one bench, run it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
+clean clone, which builds everything first, 19 to 38 minutes (25.0 in the last run, with CI=true and
+an empty HOME, and 37.6 in an earlier one that had other simulations running beside it on the same
+cores). While you work on one bench, run it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
 first on PATH.
 
 Records made outside CI, each with its generator:
