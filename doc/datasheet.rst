@@ -13,10 +13,11 @@ random offsets of the diode and of the inductor's transconductor.
 
 Unless a figure says otherwise, it comes from ngspice runs of the schematic netlists. The
 nonlinear-resistor core (nrcore: the bias, the Chua diode and R) is drawn, and its own figures are
-taken from its extracted netlist. The macro's benches still simulate nrcore's schematic, because
-with the extracted nrcore the core stays in one scroll at ss (see Known limitations). A
-SystemVerilog health test watches RAW and gates VALID. In the macro's benches ngspice runs it
-through d_cosim and Icarus Verilog.
+taken from its extracted netlist. With nrcore's extracted netlist in place of its schematic, the
+core is not chaotic at tt, ss or ff: it stays in one scroll for microseconds at a time. The wake-up
+and chaos of the drawn macro are unmet, and the macro's figures come from nrcore's schematic (see
+the first of the known limitations). A SystemVerilog health test watches RAW and gates VALID. In
+the macro's benches ngspice runs it through d_cosim and Icarus Verilog.
 
 Pins
 ----
@@ -70,12 +71,15 @@ MID +- 0.15 V on both sides 0.41 to 0.97 us after the release over the six phase
 (make phases), and 0.89 to 0.97 us after the release at the longest hold in the wakeup bench of
 the clean-clone run, within the 2 us of the specification.
 
-After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th falling
-CLK edge after the power-on latch lets go. CLK must therefore run for 8 us after the supplies are
-up before a release of PD_N takes effect. The blocks start with the power-on latch, so on a slow
-supply ramp with PD_N high the bias is already up when the ramp ends. The count starts when the
-power-on latch lets go, between 0.9 and 1.3 V, so the core is released 0.5 to 7 us after the end of
-a 10 us ramp (bias_start bench). A ramp much slower than that can still end after the release.
+After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th falling CLK
+edge after the power-on latch lets go. CLK must therefore run for 8 us after the supplies are up
+before a release of PD_N takes effect. The blocks start with the power-on latch, so on a slow supply
+ramp with PD_N high the bias is already up when the ramp ends. The count starts when the power-on
+latch lets go, between 0.9 and 1.3 V, so the core is released 0.5 to 7 us after the end of a 10 us
+ramp (bias_start bench). A ramp much slower than that can still end after the release. Hold PD_N low
+until VDDA and VDDD are within 1.62 to 1.98 V. With PD_N tied high, a ramp slower than the ramp
+bench's 10 us can let the core go while the supply still rises, and the core can then end in the
+large periodic orbit, which the health test fails.
 
 .. image:: wakeup.png
 
@@ -679,9 +683,10 @@ specification. Figures outside their budget stand in the pending list.
 Known limitations
 -----------------
 
-- With nrcore's extracted netlist in place of its schematic, the core stays in one scroll at ss.
-  The macro's figures therefore come from nrcore's schematic, and nrcore's own figures (ga_r,
-  centre offset, area) from its extracted netlist.
+- With nrcore's extracted netlist in place of its schematic, the core is not chaotic at tt, ss or
+  ff: it stays in one scroll for microseconds at a time. The wake-up and chaos of the drawn macro
+  are unmet, and the macro's figures come from nrcore's schematic. nrcore's own figures (ga_r,
+  centre offset, area) come from its extracted netlist.
 - The seven crossings of the ranges in the crossings record (make crossings, schematic) are
   chaotic in the bits, shorthold and supply benches. In scratch ``signoff sim`` runs the bits
   bench is also chaotic at ss with res and cap high at 1.62 V, 125 C and at 1.98 V, -40 C, at ss
@@ -723,3 +728,11 @@ Known limitations
   meets its rows with them, and the model is fitted with the measured losses.
 - After each release the REF window's output is high for 0.43 to 1.09 us (bits bench in the
   clean-clone run, schematic) while its first stage recovers from MIDG's rise. The health test needs 16 samples in a row, so it ignores this.
+- The comparator's latch keeps the last raw bit through power-down, and with RAW low its output
+  PMOS leaks. At ff the macro then draws 0.933 uA in power-down, against 0.729 uA after power-up
+  and 0.728 uA after a run that ends with RAW high (pd bench at ff, schematic), within the 1 uA of
+  the specification.
+- At ss the wake-up depends on where in the CLK period PD_N rises more than the shorthold bench's
+  one release shows. Released at 10.2399, 10.24, 10.2401 and 10.241 us in scratch runs of the
+  shorthold bench (schematic), the core passed the band on both sides 1.94, 0.71, 1.33 and 1.02 us
+  after the release, against the 2 us of the specification.

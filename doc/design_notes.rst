@@ -231,14 +231,13 @@ Drawn drain area of the diode pair
 ----------------------------------
 
 The landed layout draws each side of the diode pair as two separate W = 4 um fingers, where the
-schematic's nf = 2 device shares one drain between its fingers. The drawn drain area on D1 and D2
-is therefore AD 2.32 um2 and PD 17.16 um against 1.16 um2 and 8.58 um, while the source area is
-the same. A scratch copy of the schematic netlist with the drawn values on M1 and M2 kept the
-double scroll in the bits bench: 279 scroll changes and dwell_cv 0.48 at tt, 110 and 0.47 at ss,
-against 279 and 0.55, 108 and 0.49 without. The drain area alone is not why the extracted core
-stays in one scroll. A scratch configuration that lists nrcore with its layout key gives, with the
-landed script and core, 5 scroll changes at tt, 3 at ss and 417 at ff, with dwell_cv 0, 0 and 6.4
-and outer swings of 0.34, 0.20 and 0.49 V (bits bench, signoff's extraction, capacitance only).
+schematic's nf = 2 device shares one drain between its fingers. The drawn drain area on D1 and D2 is
+therefore AD 2.32 um2 and PD 17.16 um against 1.16 um2 and 8.58 um, while the source area is the
+same. On the landed core of that time, before the servo on MIDG and the five-transistor ota_a, a
+scratch copy of the schematic netlist with the drawn values on M1 and M2 kept the double scroll in
+the bits bench: 279 scroll changes and dwell_cv 0.48 at tt, 110 and 0.47 at ss, against 279 and
+0.55, 108 and 0.49 without. The drain area alone is not why the extracted core is not chaotic in the
+macro (see "Extracted core in the macro").
 
 Planted offsets against the servo
 ---------------------------------
@@ -661,12 +660,21 @@ tap (LU.2). Each row now has its own guard ring.
 Extracted core in the macro
 ---------------------------
 
-With the extracted nrcore in place of its schematic, the whole macro keeps the double scroll at tt
-and ff for some tank values but stays in one scroll at ss (outer swing 0.21 V, at most one scroll
-change in 18 us) for every value tried. The schematic macro is chaotic at ss, but only just (106
-scroll changes against 274 at tt). The DC figures agree: ga_r is -1.4186 extracted against -1.4178
-on the schematic at ss. Scratch runs of the bits bench (30 us, the extracted netlist of
-``signoff/nrcore.toml``) tried three changes:
+With the extracted nrcore in place of its schematic, the macro is not chaotic at tt, ss or ff. A
+scratch configuration that lists nrcore with its layout gives, in ``signoff sim`` of the bits bench
+(signoff's extraction, capacitance only, the other blocks' schematics), 23, 3 and 9 scroll changes
+at tt, ss and ff, dwell_cv 3.0, 0 and 0, and outer swings of 0.35, 0.21 and 0.51 V. X oscillates in
+one scroll, and the servo, which reads the scroll's mean as an offset, runs REF 44, 25 and 72 mV
+off MIDG until X turns into the other scroll, 10.5 to 12.5 us after the last turn. The ones
+fraction of 0.56, 0.52 and 0.53 comes from this slow swing and not from chaos, and at tt and ff REF
+leaves its window, so ref_alarm_quiet is missed there.
+
+An earlier core, before the landed diode and gyrator, kept the double scroll with the extracted
+nrcore at tt and ff for some tank values but stayed in one scroll at ss (outer swing 0.21 V, at
+most one scroll change in 18 us) for every value tried, while its schematic macro was chaotic at
+ss, but only just (106 scroll changes against 274 at tt). The DC figures agreed: ga_r was -1.4186
+extracted against -1.4178 on the schematic at ss. Scratch runs of the bits bench on that core (30
+us, the extracted netlist of ``signoff/nrcore.toml``) tried three changes:
 
 1. C1 from 3 to 14 um square and CL from 14.5 to 21 um square. At tt the core is chaotic for C1 of
    3 to 7 um with CL 16 to 18.4 um, periodic with a larger beta and in one scroll with a smaller
@@ -678,10 +686,10 @@ on the schematic at ss. Scratch runs of the bits bench (30 us, the extracted net
    scroll at every corner. Longer mirrors that bring gamma back turn g_p R to -1 or below and give
    the periodic orbit.
 
-A run of the extracted netlist with every extracted capacitor removed also stays in one scroll at
-ss, so the wiring is not the cause. At ss the one-scroll attractor lies beside the double scroll, and
-which one the release reaches turns on small differences. The macro's benches therefore simulate
-nrcore's schematic, and the extracted core stays on the pending list.
+On that core a run of the extracted netlist with every extracted capacitor removed also stayed in
+one scroll at ss, so the wiring was not the cause, and the one-scroll attractor lay beside the
+double scroll, with small differences deciding which one the release reached. The macro's benches
+therefore simulate nrcore's schematic, and the extracted core stays on the pending list.
 
 
 Bias c against the PMOS diode's drain

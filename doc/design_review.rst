@@ -452,3 +452,24 @@ A review took the power-down current after a run and the ones fraction at ss aga
      - pd bench reads both states; no CK coupling (design notes, "Comparator latch leakage after
        a run", "Ones fraction against the CLK phase at ss").
      - pd, edge_lock
+
+Eighth review
+-------------
+
+A review read the documents on the extracted core in the macro and on PD_N through a supply ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Documents named only ss for the extracted core; no rule held PD_N through slow ramps.
+     - medium
+     - Extracted core unmet at every corner; datasheet holds PD_N low until the supplies are in
+       range.
+     - nrcore_in_macro (pending)

@@ -13,15 +13,16 @@ supply. A window comparator (refwatch) raises the health test's REF alarm when t
 REF to the end of its range.
 
 Every analog block is built from transistors of the kit, and the macro runs in ngspice at the
-typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua diode and R) is
-drawn in Magic by layout/nrcore.tcl and signed off alone, extracted, by signoff/nrcore.toml. The
-macro's benches still simulate nrcore's schematic, because with the extracted nrcore the core stays
-in one scroll at ss (doc/design_notes.rst, "Extracted core in the macro"). A SystemVerilog health
-test (rtl/health.sv) runs the repetition-count and adaptive-proportion tests on RAW, a lag test that
-fails a core caught in a periodic orbit, and the REF alarm, and gates VALID.
-In the macro's benches ngspice runs it through d_cosim and Icarus Verilog, and the stock OpenROAD
-flow places and routes it on sky130hd. A numba model of the core (model/core.py), fitted to block
-runs at each corner, gives the figures that need a million samples.
+typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua diode and R) is drawn
+in Magic by layout/nrcore.tcl and signed off alone, extracted, by signoff/nrcore.toml. With
+nrcore's extracted netlist in place of its schematic, the core is not chaotic at tt, ss or ff: it
+stays in one scroll for microseconds at a time. The wake-up and chaos of the drawn macro are unmet,
+and the macro's figures come from nrcore's schematic. See the design notes, "Extracted core in the
+macro". A SystemVerilog health test (rtl/health.sv) runs the repetition-count and
+adaptive-proportion tests on RAW, a lag test that fails a core caught in a periodic orbit, and the
+REF alarm, and gates VALID. In the macro's benches ngspice runs it through d_cosim and Icarus
+Verilog, and the stock OpenROAD flow places and routes it on sky130hd. A numba model of the core
+(model/core.py), fitted to block runs at each corner, gives the figures that need a million samples.
 
 ```
  PD_N, CLK -> pdctl --PD, HVY, HX--> every block
@@ -45,7 +46,7 @@ the second table.
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | wake-up (us) | wakeup | at most 2 | 0.93 | 0.97 | 0.89 | met, schematic |
-| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.578 | 0.438 | 0.406 | met, schematic; extracted core not in the macro |
+| ones fraction, 64 samples | bits | 0.30 to 0.70 | 0.578 | 0.438 | 0.406 | met, schematic; with the extracted core not chaotic (pending) |
 | scroll changes, 64 samples | bits | at least 64 at tt | 340 | | | met, schematic |
 | dwell spread (dwell_cv) | bits | at least 0.3 | 0.424 | 0.513 | 0.522 | met, schematic |
 | Ga R | diode_iv | -1.96 to -1.30 | -1.606 | -1.429 | -1.688 | met, schematic |
@@ -160,17 +161,18 @@ The project needs these tools on PATH:
 | iverilog, vvp | the health test's testbenches, and its d_cosim run in the macro |
 | yosys, openroad | the stock OpenROAD flow of the health test, from `$FLOW_HOME` |
 
-The sky130A kit must lie under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run`
-is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the
-macro is not signed off. In the clean-clone .ci/run, signoff/nrcore.toml ends in `SIGNOFF PASS`
-and signoff/hescro.toml in `SIGNOFF OPEN`, because the own row orbit_return is missed at every
-corner and stands in `signoff/pending` as hescro:spec:orbit_return: a core started on the large
-periodic orbit never comes back to the double scroll (doc/design_notes.rst, "Large orbit beside
-the double scroll"). The other rows of `signoff/pending` have keys with no colon. They are the
-project's own open items, which no check of the two configurations judges (the extracted core
-inside the macro, the servo's capture range, four block budgets, the diode's outer slope, the MIM's share of X, the beta margin at ff, chaos over mismatch and wake-up
-over mismatch at ss, and a crossing that runs in the large orbit), and the datasheet lists them as
-known limitations.
+The sky130A kit must lie under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, so the
+macro is not signed off. In the clean-clone .ci/run, signoff/nrcore.toml ends in `SIGNOFF PASS` and
+signoff/hescro.toml in `SIGNOFF OPEN`, because the own row orbit_return is missed at every corner
+and stands in `signoff/pending` as hescro:spec:orbit_return: a core started on the large periodic
+orbit never comes back to the double scroll (doc/design_notes.rst, "Large orbit beside the double
+scroll"). The other rows of `signoff/pending` have keys with no colon. They are the project's own
+open items, which no check of the two configurations judges (the extracted core, with which the
+macro is not chaotic, the servo's capture range, four block budgets, the diode's outer slope, the
+MIM's share of X, the beta margin at ff, chaos over mismatch and wake-up over mismatch at ss, a
+crossing that runs in the large orbit, the comparator's power-down state and the wake-up's spread
+over release timing at ss), and the datasheet lists them as known limitations.
 
 ## Layout of the repository
 
