@@ -9,8 +9,14 @@ vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 
 * PD_N released after the power-on count, 10 ns after a rising CLK edge, the latest phase for
-* the release sequence, then pulsed low for 50 ns at the same phase
-vpdn pdn_src 0 pwl(0 0 10260n 0 10262n {vdd} 12260n {vdd} 12262n 0 12310n 0 12312n {vdd})
+* the release sequence, then pulsed low for 50 ns at the same phase, ending at tpulse. The run
+* ends as long after the pulse as the pulse comes after the release, and 0.24 us more; a later
+* tpulse gives both releases a longer window.
+.param tpulse = 12310n
+.csparam tpulse_end = {tpulse + 1n}
+.csparam tstop = {2 * tpulse - 10020n}
+vpdn pdn_src 0 pwl(0 0 10260n 0 10262n {vdd} {tpulse - 50n} {vdd} {tpulse - 48n} 0 {tpulse} 0
++ {tpulse + 2n} {vdd})
 rpdn pdn_src pd_n 1k
 vclk clk_src 0 pulse(0 {vddd} 1250n 2n 2n 248n 500n)
 rclk clk_src clk 1k
@@ -24,7 +30,7 @@ chf health_fail 0 5f
 .control
 set num_threads=1
 save v(xdut.x) v(xdut.mid) v(pd_n) v(xdut.hvy) v(xdut.hx) v(vdda)
-tran 1n 14.6u
+tran 1n $&tstop
 let half = v(vdda)[length(v(vdda)) - 1] / 2
 meas tran t_hvy when v(xdut.hvy)=$&half fall=1
 meas tran t_hx when v(xdut.hx)=$&half fall=1
@@ -32,8 +38,8 @@ meas tran t_hvy2 when v(xdut.hvy)=$&half fall=2
 meas tran t_hx2 when v(xdut.hx)=$&half fall=2
 let t_hvy_ns = (t_hvy - 10261n) * 1e9
 let t_hx_ns = (t_hx - 10261n) * 1e9
-let t_hvy_pulse_ns = (t_hvy2 - 12311n) * 1e9
-let t_hx_pulse_ns = (t_hx2 - 12311n) * 1e9
+let t_hvy_pulse_ns = (t_hvy2 - tpulse_end) * 1e9
+let t_hx_pulse_ns = (t_hx2 - tpulse_end) * 1e9
 echo "t_hvy_ns = $&t_hvy_ns"
 echo "t_hx_ns = $&t_hx_ns"
 echo "t_hvy_pulse_ns = $&t_hvy_pulse_ns"

@@ -14,10 +14,11 @@ random offsets of the diode and of the inductor's transconductor.
 Unless a figure says otherwise, it comes from ngspice runs of the schematic netlists. The
 nonlinear-resistor core (nrcore: the bias, the Chua diode and R) is drawn, and its own figures are
 taken from its extracted netlist. With nrcore's extracted netlist in place of its schematic, the
-core is not chaotic at tt, ss or ff: it stays in one scroll for microseconds at a time. The wake-up
-and chaos of the drawn macro are unmet, and the macro's figures come from nrcore's schematic (see
-the first of the known limitations). A SystemVerilog health test watches RAW and gates VALID. In
-the macro's benches ngspice runs it through d_cosim and Icarus Verilog.
+core is not chaotic at tt, ss or ff: it stays in one scroll for microseconds at a time. The chaos of
+the drawn macro is unmet at every corner, its wake-up is met at tt and ff and unmet at ss, and the
+macro's figures come from nrcore's schematic (see the first of the known limitations). A
+SystemVerilog health test watches RAW and gates VALID. In the macro's benches ngspice runs it
+through d_cosim and Icarus Verilog.
 
 Pins
 ----
@@ -337,12 +338,14 @@ Layout
 ------
 
 nrcore is drawn by layout/nrcore.tcl with the kit's Magic device generators. The diode pair and its
-tail, and the bias pair, sit in common-centroid rows with dummies at both ends. The 5-to-9 and 5-to-5
-mirrors are common-centroid rows with a middle dummy where the unit counts are odd. R's four
-res_high_po segments alternate with Rb's four, with a dummy segment at each end. Each row has its
-own guard ring, and every port is labelled on metal3. The block is 57.0 um by 112.1 um
-(6390 um2) and passes the kit's KLayout and Magic DRC decks and LVS in ``signoff run
-signoff/nrcore.toml``.
+tail, and the bias pair, sit in common-centroid rows with dummies at both ends. The 5-to-9 and
+5-to-5 mirrors are common-centroid rows with a middle dummy where the unit counts are odd. The diode
+pair lies between the two PMOS mirror rows, the NMOS mirror row lies next to the PMOS mirror that
+drives it, and the hold switch of each mirror node sits at the end of its mirror's row, so that the
+wiring on the mirror nodes, which adds to the diode's lag, stays short. R's four res_high_po
+segments alternate with Rb's four, with a dummy segment at each end. Each row has its own guard
+ring, and every port is labelled on metal3. The block is 58.5 um by 111.9 um (6542 um2) and passes
+the kit's KLayout and Magic DRC decks and LVS in ``signoff run signoff/nrcore.toml``.
 
 .. image:: nrcore_layout.png
 
@@ -684,9 +687,16 @@ Known limitations
 -----------------
 
 - With nrcore's extracted netlist in place of its schematic, the core is not chaotic at tt, ss or
-  ff: it stays in one scroll for microseconds at a time. The wake-up and chaos of the drawn macro
-  are unmet, and the macro's figures come from nrcore's schematic. nrcore's own figures (ga_r,
-  centre offset, area) come from its extracted netlist.
+  ff: it stays in one scroll for microseconds at a time. The chaos of the drawn macro is unmet at
+  every corner, and the macro's figures come from nrcore's schematic. nrcore's own figures (ga_r,
+  centre offset, area) come from its extracted netlist. The drawn macro's wake-up, from
+  ``signoff run signoff/drawn.toml`` (nrcore extracted, capacitance only, the other blocks
+  schematic), is 1.30 us at tt and 0.93 us at ff, and 7.93 us at ss, against the specification's
+  2 us. At ff it holds at the typical draw only: in scratch runs over eight mismatch seeds three
+  miss 2 us, and at ff with 1.62 V it takes 3.87 us (-40 C, res and cap low) and 6.93 us (125 C),
+  since the drawn core wakes up from an orbit in one scroll. The drawn diode lags 1.37 to 1.67 ns
+  against 0.88 to 1.05 ns on the schematic, from the wiring on its mirror nodes, which leaves
+  about 40% more capacitance at X (scratch runs of the xcap bench).
 - The seven crossings of the ranges in the crossings record (make crossings, schematic) are
   chaotic in the bits, shorthold and supply benches. In scratch ``signoff sim`` runs the bits
   bench is also chaotic at ss with res and cap high at 1.62 V, 125 C and at 1.98 V, -40 C, at ss

@@ -657,17 +657,88 @@ Latch-up distance in the layout
 One p-tap ring around all five NMOS rows left n-diffusion in the middle rows more than 15 um from a
 tap (LU.2). Each row now has its own guard ring.
 
+Wiring on the diode's mirror nodes
+----------------------------------
+
+With nrcore's extracted netlist in the macro, the wakeup bench at ff read 6.41 us on the earlier
+layout (``signoff sim signoff/drawn.toml wakeup --corner ff``, PD_N pulse at 20.31 us, signoff's
+extraction, capacitance only). After the let-go X swung in one scroll, and it first passed the band
+on the other side 6.4 us after the release. The schematic macro wakes up in 0.89 us there.
+
+The cause is the diode's lag. The xcap bench, run on the extracted nrcore (scratch configuration
+with nrcore's layout), fits it at 1.77 ns at ff, against 0.88 ns on the schematic, and the
+capacitance at X with the lag counted at 952 fF against 557 fF. The earlier layout put 48, 43, 36
+and 41 fF of wiring on the mirror nodes D1, D2, N7 and VDDM, about half of the device capacitance
+that each mirror input drives. Scratch copies of that extraction, with the wiring capacitors of
+chosen nets taken out, gave at ff:
+
+======================================  ==============
+wiring capacitors taken out             lag (ns)
+======================================  ==============
+none                                    1.77
+on D1                                   1.33
+on D2                                   1.28
+on N7                                   1.57
+on VDDM                                 1.68
+on X                                    1.72
+on D1 and D2                            1.04
+on D1, D2, N7 and VDDM                  0.90
+======================================  ==============
+
+So the wiring on the mirror nodes makes up the whole difference from the schematic. With D1's
+wiring taken out, the wakeup bench at ff read 0.89 us.
+
+The layout script now places the diode pair between the two PMOS mirror rows and the NMOS mirror
+row above the second, and it puts the hold switch of D1, D2 and N7 at the left end of that node's
+mirror row, so that each mirror node joins two neighbouring rows only. The trunks of D1, D2, N7,
+VDDM and X are the ones nearest the rows, since every track of a trunk's net runs out to its trunk.
+The extracted wiring on D1, D2 and N7 is now 27, 24 and 30 fF (VDDM 41 fF, X 43 fF), and the xcap
+bench on the extracted nrcore gives (schematic, earlier layout, present layout):
+
+======================================  ========  ========  ========
+figure                                  tt        ss        ff
+======================================  ========  ========  ========
+diode lag, schematic (ns)               0.98      1.05      0.88
+diode lag, earlier layout (ns)          1.98      2.19      1.77
+diode lag, present layout (ns)          1.52      1.67      1.37
+C at X with the lag, schematic (fF)     561       536       557
+C at X, earlier layout (fF)             947       897       952
+C at X, present layout (fF)             792       754       794
+======================================  ========  ========  ========
+
+The wakeup bench of ``signoff/drawn.toml`` (the macro with the extracted nrcore, the other blocks
+schematic) then reads 1.30 us at tt and 0.93 us at ff, and 7.93 us at ss, where X still stays in
+one scroll after the let-go (wakeup_drawn_ss, pending). Tracks at a pitch of 0.9 um in place of
+0.64 um and trunks at 1.2 um in place of 0.8 um gave 1.35 ns at ff, at 8117 um2 against 6542 um2,
+and are not kept. The rest of the wiring on D1, D2 and N7 lies inside the mirror rows: the gate
+and drain stubs and the two tracks of each node along 17 separate units, and about 0.3 fF of poly
+over the well for each unit's gate.
+
+The drawn core wakes up from an orbit in one scroll, not into chaos (see "Extracted core in the
+macro"), and its wake-up at ff holds at the typical draw only. Scratch ``signoff sim`` runs of the
+wakeup bench with the present layout, PD_N pulse 5 us after the release, give at ff over eight
+fixed mismatch seeds 0.93 to 1.21 us on five, 2.49 us on seed 1, and on seeds 6 and 7 no pass of
+the band on both sides within 5 us. At ff with 1.62 V and 125 C it takes 6.93 us, and at ff with
+res and cap low, 1.62 V and -40 C 3.87 us. The scratch copy of the earlier extraction without the
+wiring on D1 and D2 (lag 1.04 ns at ff) woke up on all eight seeds within 0.86 to 1.13 us, but not
+at ff with 1.62 V and 125 C. These misses stand in the pending list as drawn_wakeup_spread.
+
 Extracted core in the macro
 ---------------------------
 
 With the extracted nrcore in place of its schematic, the macro is not chaotic at tt, ss or ff. A
 scratch configuration that lists nrcore with its layout gives, in ``signoff sim`` of the bits bench
-(signoff's extraction, capacitance only, the other blocks' schematics), 23, 3 and 9 scroll changes
-at tt, ss and ff, dwell_cv 3.0, 0 and 0, and outer swings of 0.35, 0.21 and 0.51 V. X oscillates in
-one scroll, and the servo, which reads the scroll's mean as an offset, runs REF 44, 25 and 72 mV
-off MIDG until X turns into the other scroll, 10.5 to 12.5 us after the last turn. The ones
-fraction of 0.56, 0.52 and 0.53 comes from this slow swing and not from chaos, and at tt and ff REF
-leaves its window, so ref_alarm_quiet is missed there.
+(signoff's extraction, capacitance only, the other blocks' schematics, present layout), 170, 3 and
+345 scroll changes at tt, ss and ff, dwell_cv 4.9, 0 and 5.9, and outer swings of 0.35, 0.21 and
+0.49 V. X runs on an orbit around one outer equilibrium while the servo, which reads that
+scroll's mean as an offset, runs REF off MIDG, until X turns to the other equilibrium, 6 to 13 us
+after the last turn. Around the upper one the orbit reaches from -0.23 to +0.37 V at tt and from
+-0.26 to +0.52 V at ff, past both edges of the band, and these passes are the scroll changes
+counted there, not chaos; around the lower one X stays below MID. REF ends the run at +39, +7 and
+-41 mV from MIDG, so at tt and ff it leaves its window and ref_alarm_quiet is missed there. The ones fraction of 0.55, 0.52 and 0.38
+comes from this slow swing. The diode's lag, 1.52 to 1.67 ns against 0.88 to 1.05 ns on the
+schematic (see "Wiring on the diode's mirror nodes"), leaves about 40% more capacitance at X than
+the schematic, and with it a smaller alpha, where the Chua core keeps to one scroll.
 
 An earlier core, before the landed diode and gyrator, kept the double scroll with the extracted
 nrcore at tt and ff for some tank values but stayed in one scroll at ss (outer swing 0.21 V, at
@@ -676,20 +747,19 @@ ss, but only just (106 scroll changes against 274 at tt). The DC figures agreed:
 extracted against -1.4178 on the schematic at ss. Scratch runs of the bits bench on that core (30
 us, the extracted netlist of ``signoff/nrcore.toml``) tried three changes:
 
-1. C1 from 3 to 14 um square and CL from 14.5 to 21 um square. At tt the core is chaotic for C1 of
+1. C1 from 3 to 14 um square and CL from 14.5 to 21 um square. At tt the core was chaotic for C1 of
    3 to 7 um with CL 16 to 18.4 um, periodic with a larger beta and in one scroll with a smaller
-   one. At ss every pair tried (C1 4, 5.5 and 7.7 um, CL 16 to 18.4 um) stays in one scroll.
+   one. At ss every pair tried (C1 4, 5.5 and 7.7 um, CL 16 to 18.4 um) stayed in one scroll.
 2. Mirror units of the diode at W/L 0.42/0.5 in place of 0.8/1 and 0.42/1, for a faster diode:
    chaotic at ff (200 changes), weak at tt (37) and in one scroll at ss.
-3. ota_a degenerated by 6.25 kOhm between split tails at three times the current, which widens its
-   range to +-180 mV at ss with gm kept: gamma grows from 0.037 to 0.118, and the core stays in one
-   scroll at every corner. Longer mirrors that bring gamma back turn g_p R to -1 or below and give
-   the periodic orbit.
+3. ota_a degenerated by 6.25 kOhm between split tails at three times the current, which widened
+   its range to +-180 mV at ss with gm kept: gamma grew from 0.037 to 0.118, and the core stayed in
+   one scroll at every corner. Longer mirrors that brought gamma back turned g_p R to -1 or below
+   and gave the periodic orbit.
 
 On that core a run of the extracted netlist with every extracted capacitor removed also stayed in
-one scroll at ss, so the wiring was not the cause, and the one-scroll attractor lay beside the
-double scroll, with small differences deciding which one the release reached. The macro's benches
-therefore simulate nrcore's schematic, and the extracted core stays on the pending list.
+one scroll at ss. The macro's benches therefore simulate nrcore's schematic, and the extracted core
+stays on the pending list.
 
 
 Bias c against the PMOS diode's drain

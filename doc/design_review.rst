@@ -473,3 +473,23 @@ A review read the documents on the extracted core in the macro and on PD_N throu
      - Extracted core unmet at every corner; datasheet holds PD_N low until the supplies are in
        range.
      - nrcore_in_macro (pending)
+
+Ninth review
+------------
+
+A review ran the wakeup bench on the macro with nrcore's extracted netlist at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Drawn macro woke in 6.4 us at ff; no bench read the drawn macro's wake-up.
+     - high
+     - Shorter wiring on the diode's mirror nodes: lag 1.77 to 1.37 ns at ff, wake-up 0.93 us.
+     - wakeup_drawn; wakeup_drawn_ss (pending)

@@ -221,18 +221,22 @@ set bias_pair [pattern DBBABBBBABBD [dict create D $n_dummy \
 
 # Interleave the mirror units. Odd unit counts cannot be mirrored about the
 # centre, so each pattern has a dummy in the middle and matches the centroids.
+# The hold switch of each mirror's input node sits at the left end of its
+# row, so that D1, D2 and N7 need no track in another row.
 set n_unit_dummy [list $nstd 0.42 1 VSS VSS VSS]
-set lower_mirror [pattern DBBABBABDAABABBBD [dict create D $n_unit_dummy \
-    A [list $nstd 0.42 1 N7 N7 VSS] B [list $nstd 0.42 1 X N7 VSS]]]
+set lower_mirror [concat [list [list $nstd 1 0.15 N7 HX VSS]] \
+    [pattern DBBABBABDAABABBBD [dict create D $n_unit_dummy \
+    A [list $nstd 0.42 1 N7 N7 VSS] B [list $nstd 0.42 1 X N7 VSS]]]]
 set p_unit_dummy [list $plvt 0.8 1 VDDA VDDA VDDA]
-set upper_mirror [pattern DBBABBABDAABABBBD [dict create D $p_unit_dummy \
-    A [list $plvt 0.8 1 D1 D1 VDDM] B [list $plvt 0.8 1 X D1 VDDM]]]
-set cross_mirror [pattern DABBABDAABABD [dict create D $p_unit_dummy \
-    A [list $plvt 0.8 1 D2 D2 VDDM] B [list $plvt 0.8 1 N7 D2 VDDM]]]
+set upper_mirror [concat [list [list $pstd 1 0.15 D1 HXB VDDA]] \
+    [pattern DBBABBABDAABABBBD [dict create D $p_unit_dummy \
+    A [list $plvt 0.8 1 D1 D1 VDDM] B [list $plvt 0.8 1 X D1 VDDM]]]]
+set cross_mirror [concat [list [list $pstd 1 0.15 D2 HXB VDDA]] \
+    [pattern DABBABDAABABD [dict create D $p_unit_dummy \
+    A [list $plvt 0.8 1 D2 D2 VDDM] B [list $plvt 0.8 1 N7 D2 VDDM]]]]
 
 # List the switches and the bias start-up
 set n_switches [list \
-    [list $nstd 1 0.15 N7 HX VSS] \
     [list $nstd 1 0.5 VBN PD VSS] \
     [list $nstd 0.42 0.5 SU PDB VSS] \
     [list $nstd 0.42 1 VBP ST SU] \
@@ -243,8 +247,6 @@ set p_switches [list \
     [list $pstd 5 0.15 VDDM HX VDDA] \
     [list $pstd 5 0.15 VDDM HX VDDA] \
     [list $pstd 5 0.15 VDDM HX VDDA] \
-    [list $pstd 1 0.15 D1 HXB VDDA] \
-    [list $pstd 1 0.15 D2 HXB VDDA] \
     [list $pstd 4 1 VBN VBP VDDA] \
     [list $pstd 4 1 VBP VBP VDDA] \
     [list $pstd 1 0.5 VBP PDB VDDA] \
@@ -256,14 +258,23 @@ set resistors [resistor_row \
     {VSS X NR r2 rb2 r2 rb2 V2 VSS VSS}]
 
 # Place the rows from the bottom up, each in its own guard ring so that every
-# diffusion stays within the latch-up distance of a tap
+# diffusion stays within the latch-up distance of a tap. The diode pair sits
+# between the two PMOS mirrors, and the NMOS mirror next to the PMOS mirror
+# that drives N7, so that the mirror nodes D1, D2 and N7, whose wiring adds to
+# the diode's lag, each join neighbouring rows only.
 puts "nrcore: placing rows"
-set rows [list [list $resistors ptap VSS]]
-foreach units [list $pair $tail $bias_pair $lower_mirror $n_switches] {
-    lappend rows [list [mos_row $units] ptap VSS]
-}
-foreach units [list $upper_mirror $cross_mirror $p_switches] {
-    lappend rows [list [mos_row $units] ntap VDDA]
+set rows {}
+foreach {units ring supply} [list \
+    $resistors ptap VSS \
+    [mos_row $bias_pair] ptap VSS \
+    [mos_row $tail] ptap VSS \
+    [mos_row $n_switches] ptap VSS \
+    [mos_row $upper_mirror] ntap VDDA \
+    [mos_row $pair] ptap VSS \
+    [mos_row $cross_mirror] ntap VDDA \
+    [mos_row $lower_mirror] ptap VSS \
+    [mos_row $p_switches] ntap VDDA] {
+    lappend rows [list $units $ring $supply]
 }
 set tracks {}
 set left [u 2.0]
@@ -290,15 +301,19 @@ rect metal3 [expr {$plate_x - [u 1.2]}] [expr {$cap_y - [u 0.3]}] \
 square via2 [expr {$plate_x - [u 0.7]}] $cap_y [u 0.28]
 lappend tracks [list ST $cap_y [expr {$plate_x - [u 0.7]}] [expr {$plate_x - [u 0.7]}]]
 
-# Give a metal3 trunk to every port and to nets used in two channels
+# Give a metal3 trunk to every port and to nets used in two channels. The
+# diode's mirror nodes and X take the trunks nearest to the rows, since every
+# track of a trunk's net runs out to it.
 set ports {VDDA VSS PD PDB HX HXB X V2 MID VBN VBP}
-set trunk_nets $ports
+set trunk_nets {D1 D2 N7 VDDM X}
 set uses [dict create]
 foreach track $tracks {
     dict incr uses [lindex $track 0]
 }
-foreach net [lsort [dict keys $uses]] {
-    if {[dict get $uses $net] > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
+foreach net [concat $ports [lsort [dict keys $uses]]] {
+    if {$net ni $trunk_nets && ($net in $ports || [dict get $uses $net] > 1)} {
+        lappend trunk_nets $net
+    }
 }
 set trunk_x [dict create]
 set x [expr {$left - $ring_margin - [u 1.5]}]

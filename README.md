@@ -14,15 +14,16 @@ REF to the end of its range.
 
 Every analog block is built from transistors of the kit, and the macro runs in ngspice at the
 typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua diode and R) is drawn
-in Magic by layout/nrcore.tcl and signed off alone, extracted, by signoff/nrcore.toml. With
-nrcore's extracted netlist in place of its schematic, the core is not chaotic at tt, ss or ff: it
-stays in one scroll for microseconds at a time. The wake-up and chaos of the drawn macro are unmet,
-and the macro's figures come from nrcore's schematic. See the design notes, "Extracted core in the
-macro". A SystemVerilog health test (rtl/health.sv) runs the repetition-count and
-adaptive-proportion tests on RAW, a lag test that fails a core caught in a periodic orbit, and the
-REF alarm, and gates VALID. In the macro's benches ngspice runs it through d_cosim and Icarus
-Verilog, and the stock OpenROAD flow places and routes it on sky130hd. A numba model of the core
-(model/core.py), fitted to block runs at each corner, gives the figures that need a million samples.
+in Magic by layout/nrcore.tcl and signed off alone, extracted, by signoff/nrcore.toml. With nrcore's
+extracted netlist in place of its schematic, the core is not chaotic at tt, ss or ff: it stays in
+one scroll for microseconds at a time. The chaos of the drawn macro is unmet at every corner, its
+wake-up, judged by signoff/drawn.toml, is met at tt and ff and unmet at ss, and the macro's figures
+come from nrcore's schematic. See the design notes, "Extracted core in the macro". A SystemVerilog
+health test (rtl/health.sv) runs the repetition-count and adaptive-proportion tests on RAW, a lag
+test that fails a core caught in a periodic orbit, and the REF alarm, and gates VALID. In the
+macro's benches ngspice runs it through d_cosim and Icarus Verilog, and the stock OpenROAD flow
+places and routes it on sky130hd. A numba model of the core (model/core.py), fitted to block runs at
+each corner, gives the figures that need a million samples.
 
 ```
  PD_N, CLK -> pdctl --PD, HVY, HX--> every block
@@ -92,13 +93,20 @@ the second table.
 | REF window load on REF and on MIDG (fF), own row | refwatch | at most 50 | 43.4 | 45.4 | 41.7 | met, schematic |
 
 nrcore drawn and extracted (capacitance only), from `signoff run signoff/nrcore.toml`: zero DRC
-errors in the KLayout and Magic decks, LVS match, area 6390 um2.
+errors in the KLayout and Magic decks, LVS match, area 6542 um2.
 
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | Ga R, nrcore alone | nrcore_iv | -1.96 to -1.30 | -1.605 | -1.419 | -1.698 | met, extracted |
 | Ga R at typical, nrcore alone | nrcore_iv | -1.73 to -1.57 | -1.605 | | | met, extracted |
-| diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 12.5 | | | met, extracted |
+| diode centre, 3 sigma of 40 mismatch runs (mV) | nrcore_iv | at most 30 | 16.4 | | | met, extracted |
+
+The whole macro with nrcore's extracted netlist in place of its schematic (capacitance only, the
+other blocks schematic), from `signoff run signoff/drawn.toml`:
+
+| row | bench | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| wake-up, PD_N pulse 10 us after the first release (us) | wakeup | at most 2 | 1.30 | 7.93 | 0.93 | met at tt and ff, extracted; unmet at ss, and at ff over mismatch (pending) |
 
 Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.36 to
 0.67 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 18 to 29 s
@@ -166,13 +174,15 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 macro is not signed off. In the clean-clone .ci/run, signoff/nrcore.toml ends in `SIGNOFF PASS` and
 signoff/hescro.toml in `SIGNOFF OPEN`, because the own row orbit_return is missed at every corner
 and stands in `signoff/pending` as hescro:spec:orbit_return: a core started on the large periodic
-orbit never comes back to the double scroll (doc/design_notes.rst, "Large orbit beside the double
-scroll"). The other rows of `signoff/pending` have keys with no colon. They are the project's own
-open items, which no check of the two configurations judges (the extracted core, with which the
-macro is not chaotic, the servo's capture range, four block budgets, the diode's outer slope, the
-MIM's share of X, the beta margin at ff, chaos over mismatch and wake-up over mismatch at ss, a
-crossing that runs in the large orbit, the comparator's power-down state and the wake-up's spread
-over release timing at ss), and the datasheet lists them as known limitations.
+orbit never comes back to the double scroll (design notes, "Large orbit beside the double scroll").
+signoff/drawn.toml ends in `SIGNOFF OPEN`, because the drawn macro's wake-up at ss is missed and
+stands in `signoff/pending` as drawn:spec:wakeup_drawn_ss. The other rows of `signoff/pending` have
+keys with no colon. They are the project's own open items, which no check of the three
+configurations judges (the extracted core, with which the macro is not chaotic, the drawn macro's
+wake-up over mismatch and at ff with 1.62 V, the servo's capture range, four block budgets, the
+diode's outer slope, the MIM's share of X, the beta margin at ff, chaos over mismatch and wake-up
+over mismatch at ss, a crossing that runs in the large orbit, the comparator's power-down state and
+the wake-up's spread over release timing at ss), and the datasheet lists them as known limitations.
 
 ## Layout of the repository
 
@@ -188,5 +198,5 @@ over release timing at ss), and the datasheet lists them as known limitations.
 | tb/ | the health test's testbenches |
 | flow/ | the health test's constraints and its script for the stock OpenROAD flow |
 | tests/ | pytest tests of the measurement code |
-| signoff/ | the configurations (hescro, and nrcore of kind analog), the copy of the locked limits and the pending list |
+| signoff/ | the configurations (hescro; nrcore of kind analog; drawn, the macro with nrcore extracted), the copy of the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review and plots |
