@@ -130,11 +130,13 @@ signoff/), as `.ci/run` does:
 make test
 ```
 
-A whole sign-off run of both configurations takes 23 to 29 minutes on 8 cores, and .ci/run on a
-clean clone, which builds everything first, 19 to 38 minutes (25.0 in the last run, with CI=true and
-an empty HOME, and 37.6 in an earlier one that had other simulations running beside it on the same
-cores). While you work on one bench, run it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with build/venv/bin
-first on PATH.
+.ci/run on a clean clone, which builds everything first and then runs the three configurations, took
+84.5 minutes on 8 cores in the last run, with CI=true and an empty HOME: about 9 minutes for
+signoff/drawn.toml, 74 for signoff/hescro.toml (60 of them its rows, 14 its planted faults) and 2
+for signoff/nrcore.toml. Earlier clean-clone runs, before signoff/drawn.toml, took 19 to 38 minutes;
+why signoff/hescro.toml took longer in the last run was not found. While you work on one bench, run
+it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with
+build/venv/bin first on PATH.
 
 Records made outside CI, each with its generator:
 
