@@ -668,9 +668,8 @@ on the other side 6.4 us after the release. The schematic macro wakes up in 0.89
 The cause is the diode's lag. The xcap bench, run on the extracted nrcore (scratch configuration
 with nrcore's layout), fits it at 1.77 ns at ff, against 0.88 ns on the schematic, and the
 capacitance at X with the lag counted at 952 fF against 557 fF. The earlier layout put 48, 43, 36
-and 41 fF of wiring on the mirror nodes D1, D2, N7 and VDDM, about half of the device capacitance
-that each mirror input drives. Scratch copies of that extraction, with the wiring capacitors of
-chosen nets taken out, gave at ff:
+and 41 fF of wiring on the mirror nodes D1, D2, N7 and VDDM. Scratch copies of that extraction,
+with the wiring capacitors of chosen nets taken out, gave at ff:
 
 ======================================  ==============
 wiring capacitors taken out             lag (ns)
@@ -711,8 +710,8 @@ schematic) then reads 1.30 us at tt and 0.93 us at ff, and 7.93 us at ss, where 
 one scroll after the let-go (wakeup_drawn_ss, pending). Tracks at a pitch of 0.9 um in place of
 0.64 um and trunks at 1.2 um in place of 0.8 um gave 1.35 ns at ff, at 8117 um2 against 6542 um2,
 and are not kept. The rest of the wiring on D1, D2 and N7 lies inside the mirror rows: the gate
-and drain stubs and the two tracks of each node along 17 separate units, and about 0.3 fF of poly
-over the well for each unit's gate.
+and drain stubs and the two tracks of each node along 17 separate units, and 0.29 fF from each
+PMOS unit's gate to the well within the unit itself (a lone 0.8/1 unit extracted by Magic).
 
 The drawn core wakes up from an orbit in one scroll, not into chaos (see "Extracted core in the
 macro"), and its wake-up at ff holds at the typical draw only. Scratch ``signoff sim`` runs of the
