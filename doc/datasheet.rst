@@ -70,7 +70,8 @@ At the shortest hold the let-go can come before MID has settled, which the servo
 below). After the let-go the core grows out of the unstable origin into both scrolls. X has passed
 MID +- 0.15 V on both sides 0.41 to 0.97 us after the release over the six phases at tt, ss and ff
 (make phases), and 0.89 to 0.97 us after the release at the longest hold in the wakeup bench of
-the clean-clone run, within the 2 us of the specification.
+the clean-clone run, within the 2 us of the specification; at ss some releases near the shortest
+hold miss it (Known limitations).
 
 After power-up the release also waits for RDY, which a counter in pdctl sets on the 16th falling CLK
 edge after the power-on latch lets go. CLK must therefore run for 8 us after the supplies are up
@@ -742,7 +743,11 @@ Known limitations
   PMOS leaks. At ff the macro then draws 0.933 uA in power-down, against 0.729 uA after power-up
   and 0.728 uA after a run that ends with RAW high (pd bench at ff, schematic), within the 1 uA of
   the specification.
-- At ss the wake-up depends on where in the CLK period PD_N rises more than the shorthold bench's
-  one release shows. Released at 10.2399, 10.24, 10.2401 and 10.241 us in scratch runs of the
-  shorthold bench (schematic), the core passed the band on both sides 1.94, 0.71, 1.33 and 1.02 us
-  after the release, against the 2 us of the specification.
+- At ss some releases near the shortest hold miss the 2 us of the specification. The wake-up there
+  depends on where in the CLK period PD_N rises more than the shorthold bench's one release shows.
+  Released at 10.2398, 10.2399, 10.24, 10.2401, 10.2402, 10.2403, 10.2404, 10.2406, 10.2408 and
+  10.241 us, 10.2 to 9.0 ns before the rising CLK edge at 10.25 us, in scratch runs of the shorthold
+  bench (schematic), the core passed the band on both sides 0.85, 1.94, 0.71, 1.33, 1.44, 0.92,
+  3.17, 1.07, 0.85 and 1.02 us after the release. In the slow runs X crosses MID from the let-go,
+  but its negative peaks stay inside the band (design notes, "Comparator latch leakage
+  after a run").

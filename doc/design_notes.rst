@@ -585,8 +585,15 @@ kept. Two were tried (strongarm bench and whole-macro records, schematic):
    by a fraction of a nanosecond does. Released at 10.2399, 10.24, 10.2401 and 10.241 us, the core
    at ss woke up in 2.21, 2.48, 2.35 and 1.02 us with this cell and in 1.94, 0.71, 1.33 and 1.02 us
    with the cell as it is (scratch runs). In the slow runs X reached +0.2 V within 0.1 us of the
-   let-go but its negative peaks stayed at -0.11 to -0.15 V, inside the band, for up to 2 us. The
-   wake-up at ss thus has a spread that these runs do not bound, which stands in the pending list.
+   let-go but its negative peaks stayed at -0.11 to -0.15 V, inside the band, for up to 2 us. Six
+   more releases with the cell as it is, at 10.2398, 10.2402, 10.2403, 10.2404, 10.2406 and
+   10.2408 us, woke up in 0.85, 1.44, 0.92, 3.17, 1.07 and 0.85 us, with 233 to 241 scroll changes
+   (scratch runs). In the 3.17 us run X reached +0.2 V 0.11 us after the let-go and crossed MID
+   from then on, but its negative peaks stayed within -0.145 V for 2.8 us. Over that time the
+   servo moved REF from MIDG to 3 mV above it, and in all six runs the deepest negative peak of
+   each 0.5 us after the let-go went from -0.12 to -0.145 V in the first to -0.18 V in the eighth.
+   The wake-up at ss thus misses 2 us at some releases near the shortest hold, which stands in the
+   pending list.
 
 With the first trial, make bits_mismatch found 5 of 10 seeds chaotic at ss against 6 before: seed 9
 ended in the large orbit. That seed is at the edge of the orbit's basin: released at 10.099 and

@@ -493,3 +493,25 @@ A review ran the wakeup bench on the macro with nrcore's extracted netlist at ff
      - high
      - Shorter wiring on the diode's mirror nodes: lag 1.77 to 1.37 ns at ff, wake-up 0.93 us.
      - wakeup_drawn; wakeup_drawn_ss (pending)
+
+Tenth review
+------------
+
+A review ran the macro at ss with PD_N released at four points near the shortest hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Documents gave the 2 us wake-up at ss for every release; some releases near the shortest
+       hold miss it.
+     - medium
+     - Datasheet, README and pending list say so; ten scratch releases woke in 0.71 to 3.17
+       us.
+     - shorthold_wakeup_spread_ss (pending)

@@ -5,12 +5,12 @@ automotive microcontroller. A Chua oscillator runs around a buffered mid-rail: a
 diode, a res_high_po coupling resistor, two MIM tank capacitors and a gyrator-C inductor. A
 StrongARM comparator samples the small-capacitor node X against the mid-rail MID on every rising
 edge of the 2 MHz clock, and a latch holds the raw bit on RAW. From the release of PD_N the core
-reaches chaos in both scrolls within 2 us. A slow servo moves the Chua diode's reference (REF)
-until the mean of X sits on the mid-rail, so the ones fraction does not follow the random offsets
-of the diode and of the inductor's transconductor. Its capacitors return to the filtered mid-rail
-MIDG, so REF moves with MID when MID ends its settling after an early release or follows the
-supply. A window comparator (refwatch) raises the health test's REF alarm when the servo has run
-REF to the end of its range.
+reaches chaos in both scrolls within 2 us (at ss some releases near the shortest hold miss it). A
+slow servo moves the Chua diode's reference (REF) until the mean of X sits on the mid-rail, so the
+ones fraction does not follow the random offsets of the diode and of the inductor's transconductor.
+Its capacitors return to the filtered mid-rail MIDG, so REF moves with MID when MID ends its
+settling after an early release or follows the supply. A window comparator (refwatch) raises the
+health test's REF alarm when the servo has run REF to the end of its range.
 
 Every analog block is built from transistors of the kit, and the macro runs in ngspice at the
 typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua diode and R) is drawn
