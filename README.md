@@ -131,12 +131,13 @@ make test
 ```
 
 .ci/run on a clean clone, which builds everything first and then runs the three configurations, took
-84.5 minutes on 8 cores in the last run, with CI=true and an empty HOME: about 9 minutes for
-signoff/drawn.toml, 74 for signoff/hescro.toml (60 of them its rows, 14 its planted faults) and 2
-for signoff/nrcore.toml. Earlier clean-clone runs, before signoff/drawn.toml, took 19 to 38 minutes;
-why signoff/hescro.toml took longer in the last run was not found. While you work on one bench, run
-it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`, with
-build/venv/bin first on PATH.
+95.8 minutes on 8 cores in the last run, with CI=true and an empty HOME: about 10 minutes for
+signoff/drawn.toml, 83 for signoff/hescro.toml (66 of them its rows, 17 its planted faults) and 2
+for signoff/nrcore.toml. The rows of signoff/hescro.toml ran 75 ngspice runs of 401 minutes of one
+core together, 20 of them 9 to 19 minutes each. Earlier clean-clone runs, before signoff/drawn.toml,
+took 19 to 38 minutes, and the run before the last 84.5; why signoff/hescro.toml takes longer now
+was not found. While you work on one bench, run it alone at one corner, for example `signoff sim
+signoff/hescro.toml bits --corner tt`, with build/venv/bin first on PATH.
 
 Records made outside CI, each with its generator:
 
