@@ -15,10 +15,11 @@ Unless a figure says otherwise, it comes from ngspice runs of the schematic netl
 nonlinear-resistor core (nrcore: the bias, the Chua diode and R) is drawn, and its own figures are
 taken from its extracted netlist. With nrcore's extracted netlist in place of its schematic, the
 core is not chaotic at tt, ss or ff: it stays in one scroll for microseconds at a time. The chaos of
-the drawn macro is unmet at every corner, its wake-up is met at tt and ff and unmet at ss, and the
-macro's figures come from nrcore's schematic (see the first of the known limitations). A
-SystemVerilog health test watches RAW and gates VALID. In the macro's benches ngspice runs it
-through d_cosim and Icarus Verilog.
+the drawn macro is unmet at every corner, its wake-up is met at tt and ff for the drawn bench's one
+release, and unmet at ss and, at tt, for some other releases and mismatch samples. The macro's
+figures come from nrcore's schematic (see the first of the known limitations). A SystemVerilog
+health test watches RAW and gates VALID. In the macro's benches ngspice runs it through d_cosim and
+Icarus Verilog.
 
 Pins
 ----
@@ -695,9 +696,11 @@ Known limitations
   schematic), is 1.30 us at tt and 0.93 us at ff, and 7.93 us at ss, against the specification's
   2 us. At ff it holds at the typical draw only: in scratch runs over eight mismatch seeds three
   miss 2 us, and at ff with 1.62 V it takes 3.87 us (-40 C, res and cap low) and 6.93 us (125 C),
-  since the drawn core wakes up from an orbit in one scroll. The drawn diode lags 1.37 to 1.67 ns
-  against 0.88 to 1.05 ns on the schematic, from the wiring on its mirror nodes, which leaves
-  about 40% more capacitance at X (scratch runs of the xcap bench).
+  since the drawn core wakes up from an orbit in one scroll. At tt some other releases miss 2 us
+  too, among them a release after a run and a 2 us power-down, and so do mismatch samples. The
+  figures of those scratch runs stand in the design notes ("Wiring on the diode's mirror nodes").
+  The drawn diode lags 1.37 to 1.67 ns against 0.88 to 1.05 ns on the schematic, from the wiring on
+  its mirror nodes, which leaves about 40% more capacitance at X (scratch runs of the xcap bench).
 - The seven crossings of the ranges in the crossings record (make crossings, schematic) are
   chaotic in the bits, shorthold and supply benches. In scratch ``signoff sim`` runs the bits
   bench is also chaotic at ss with res and cap high at 1.62 V, 125 C and at 1.98 V, -40 C, at ss

@@ -729,6 +729,25 @@ res and cap low, 1.62 V and -40 C 3.87 us. The scratch copy of the earlier extra
 wiring on D1 and D2 (lag 1.04 ns at ff) woke up on all eight seeds within 0.86 to 1.13 us, but not
 at ff with 1.62 V and 125 C. These misses stand in the pending list as drawn_wakeup_spread.
 
+At tt, too, the bench's one release holds at the typical draw and the bench's 1 ns step ceiling
+only. Runs of a scratch configuration (``signoff run``, the wakeup bench and scratch copies of it,
+the macro with the extracted nrcore at tt) give:
+
+- over four fixed mismatch samples, with the PD_N pulse 10 us after the release, 1.93, 3.41, 1.32
+  and 5.37 us for the first release and 0.95, 2.66, 6.09 and 4.93 us for the release after the
+  pulse;
+- at the typical draw with a 0.5 ns step ceiling, 1.92 us for the first release, and 1.01 to 6.61
+  us, four of six over 2 us, for releases after 6.0 to 6.45 us of running and 2 us of power-down, at
+  six phases of CLK from 240 ns before to 160 ns after a rising edge;
+- at the typical draw with a 0.25 ns step ceiling, 6.85 us for the first release.
+
+With the bench's 1 ns ceiling, the release 240 ns before a rising CLK edge after that power-down
+takes 1.09 us. In each miss X - MID swings around the upper outer equilibrium, within about -0.13 to
++0.35 V, and turns to the lower scroll 2.7 to 6.8 us after the release; in the longer misses its
+lower peaks climb to about +0.1 V before it turns (the bench saves no REF). The drawn core wakes up
+from an orbit in one scroll, so its wake-up at tt rests on when that orbit first turns, which a
+draw, a release or the step ceiling moves.
+
 Extracted core in the macro
 ---------------------------
 

@@ -515,3 +515,23 @@ A review ran the macro at ss with PD_N released at four points near the shortest
      - Datasheet, README and pending list say so; ten scratch releases woke in 0.71 to 3.17
        us.
      - shorthold_wakeup_spread_ss (pending)
+
+Eleventh review
+---------------
+
+A review ran the drawn macro at tt over other releases, time steps and mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Documents called the drawn wake-up met at tt; other releases and mismatch samples miss 2 us.
+     - medium
+     - README, datasheet and pending list say so; scratch tt runs took 0.95 to 6.85 us.
+     - drawn_wakeup_spread; nrcore_in_macro (pending)

@@ -17,11 +17,12 @@ typical, slow and fast corners. The nonlinear-resistor core nrcore (bias, Chua d
 in Magic by layout/nrcore.tcl and signed off alone, extracted, by signoff/nrcore.toml. With nrcore's
 extracted netlist in place of its schematic, the core is not chaotic at tt, ss or ff: it stays in
 one scroll for microseconds at a time. The chaos of the drawn macro is unmet at every corner, its
-wake-up, judged by signoff/drawn.toml, is met at tt and ff and unmet at ss, and the macro's figures
-come from nrcore's schematic. See the design notes, "Extracted core in the macro". A SystemVerilog
-health test (rtl/health.sv) runs the repetition-count and adaptive-proportion tests on RAW, a lag
-test that fails a core caught in a periodic orbit, and the REF alarm, and gates VALID. In the
-macro's benches ngspice runs it through d_cosim and Icarus Verilog, and the stock OpenROAD flow
+wake-up, judged by signoff/drawn.toml, is met at tt and ff for that bench's one release at the
+typical draw, and unmet at ss; at tt some other releases and mismatch samples miss it. The macro's
+figures come from nrcore's schematic. See the design notes, "Extracted core in the macro". A
+SystemVerilog health test (rtl/health.sv) runs the repetition-count and adaptive-proportion tests on
+RAW, a lag test that fails a core caught in a periodic orbit, and the REF alarm, and gates VALID. In
+the macro's benches ngspice runs it through d_cosim and Icarus Verilog, and the stock OpenROAD flow
 places and routes it on sky130hd. A numba model of the core (model/core.py), fitted to block runs at
 each corner, gives the figures that need a million samples.
 
@@ -106,7 +107,7 @@ other blocks schematic), from `signoff run signoff/drawn.toml`:
 
 | row | bench | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| wake-up, PD_N pulse 10 us after the first release (us) | wakeup | at most 2 | 1.30 | 7.93 | 0.93 | met at tt and ff, extracted; unmet at ss, and at ff over mismatch (pending) |
+| wake-up, PD_N pulse 10 us after the first release (us) | wakeup | at most 2 | 1.30 | 7.93 | 0.93 | met at tt and ff for this release, extracted; unmet at ss, at tt for some other releases and over mismatch, and at ff over mismatch (pending) |
 
 Ten mismatch seeds of the bits bench at each of tt, ss and ff give ones fractions from 0.36 to
 0.67 (doc/bits_mismatch.rst). In the model bench a million samples of the model take 18 to 29 s
