@@ -132,13 +132,14 @@ make test
 ```
 
 .ci/run on a clean clone, which builds everything first and then runs the three configurations, took
-95.8 minutes on 8 cores in the last run, with CI=true and an empty HOME: about 10 minutes for
-signoff/drawn.toml, 83 for signoff/hescro.toml (66 of them its rows, 17 its planted faults) and 2
-for signoff/nrcore.toml. The rows of signoff/hescro.toml ran 75 ngspice runs of 401 minutes of one
-core together, 20 of them 9 to 19 minutes each. Earlier clean-clone runs, before signoff/drawn.toml,
-took 19 to 38 minutes, and the run before the last 84.5; why signoff/hescro.toml takes longer now
-was not found. While you work on one bench, run it alone at one corner, for example `signoff sim
-signoff/hescro.toml bits --corner tt`, with build/venv/bin first on PATH.
+26.8 minutes on 8 cores in the last run, with CI=true and an empty HOME: about 3 minutes for
+signoff/drawn.toml, 23 for signoff/hescro.toml (17.5 of them its rows, 5.3 its planted faults) and 1
+for signoff/nrcore.toml. Earlier clean-clone runs, before signoff/drawn.toml, took 19 to 38 minutes.
+The three runs before the last, with the same benches, took 84.5, 95.8 and 99.8 minutes; in the
+95.8-minute run the longest ngspice runs of signoff/hescro.toml's rows took 9 to 19 minutes each,
+against at most 7 in the last run, and why they were slower was not found. While you work on one
+bench, run it alone at one corner, for example `signoff sim signoff/hescro.toml bits --corner tt`,
+with build/venv/bin first on PATH.
 
 Records made outside CI, each with its generator:
 
